@@ -1,0 +1,56 @@
+# bitresidue-sar
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/adc.toml
+
+# LSB of the typical weight run, for the committed table
+TYPICAL_LSB_MV := 2.34375
+
+.PHONY: all converter check unit rtl regenerate signoff noise-record clean
+
+all: check
+
+# the converter at typical: dc and loop benches
+converter:
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# tests and a compile of the sequencer
+check: unit rtl regenerate
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -I rtl -o build/rtl/sequencer.vvp rtl/sequencer.sv rtl/sequencer_cosim.sv
+	yosys -q -p "read_slang -I rtl rtl/sequencer.sv --top sequencer; synth -top sequencer; check -assert"
+
+# generated files must equal what their generators write
+regenerate:
+	mkdir -p build/regenerate
+	$(PYTHON) circuits/cdac_gen.py build/regenerate/cdac.sp
+	cmp circuits/cdac.sp build/regenerate/cdac.sp
+	$(PYTHON) tools/residue_table.py --record rtl/noise_tt.rec --lsb-mv $(TYPICAL_LSB_MV) --svh build/regenerate/residue_table.svh
+	cmp rtl/residue_table.svh build/regenerate/residue_table.svh
+
+circuits/cdac.sp: circuits/cdac_gen.py
+	$(PYTHON) circuits/cdac_gen.py $@
+
+rtl/residue_table.svh: rtl/noise_tt.rec tools/residue_table.py
+	$(PYTHON) tools/residue_table.py --record $< --lsb-mv $(TYPICAL_LSB_MV) --svh $@
+
+# refresh the typical noise record from a comparator_noise run
+noise-record:
+	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner tt | tee build/noise_tt.txt
+	grep -o 'noise_mv=[0-9.eE+-]*' build/noise_tt.txt | sed 's/=/ = /' > rtl/noise_tt.rec
+
+signoff:
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

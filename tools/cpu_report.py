@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Time of every bench run of a sign-off, for the CI log.
+
+Each run is one single-threaded ngspice process (or a command bench that runs them), so its wall time,
+from the deck written before the run to its log's last write, bounds its CPU time from above."""
+
+import os
+import sys
+from collections import defaultdict
+
+RUNS = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
+def run_seconds(folder):
+    """Wall seconds of the run in a folder, or None if the folder holds no run."""
+    names = set(os.listdir(folder))
+    for start, end in RUNS:
+        if start in names and end in names:
+            return os.path.getmtime(os.path.join(folder, end)) - os.path.getmtime(os.path.join(folder, start))
+    return None
+
+
+def bench_times(spec_folder):
+    """{bench: [(run folder, seconds)]} for every run under a sign-off's spec folder."""
+    if not os.path.isdir(spec_folder):
+        raise FileNotFoundError(f"no spec folder at {spec_folder}")
+    times = defaultdict(list)
+    for folder, _, _ in os.walk(spec_folder):
+        seconds = run_seconds(folder)
+        if seconds is not None:
+            relative = os.path.relpath(folder, spec_folder)
+            times[relative.split(os.sep)[0]].append((relative, seconds))
+    if not times:
+        raise FileNotFoundError(f"no bench run under {spec_folder}")
+    return times
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: cpu_report.py build/signoff/NAME", file=sys.stderr)
+        return 2
+    try:
+        times = bench_times(os.path.join(argv[0], "spec"))
+    except FileNotFoundError as error:
+        print(f"cpu_report: {error}", file=sys.stderr)
+        return 1
+    print("bench time (wall seconds of each single-threaded run, an upper bound on its CPU time)")
+    for bench in sorted(times):
+        runs = times[bench]
+        longest = max(runs, key=lambda run: run[1])
+        print(f"  {bench:20s} {len(runs):4d} runs  total {sum(s for _, s in runs):8.1f} s  "
+              f"longest {longest[1]:7.1f} s ({longest[0]})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
