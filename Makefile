@@ -4,8 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
 
-# LSB of the typical weight run, for the committed table
-TYPICAL_LSB_MV := 2.34375
+# LSB of the typical weight run (dc bench at tt, FS 1186.6 mV), for the committed table
+TYPICAL_LSB_MV := 2.3176
 
 .PHONY: all converter check unit rtl regenerate signoff noise-record clean
 
@@ -13,14 +13,14 @@ all: check
 
 # the converter at typical: dc and loop benches
 converter:
-	$(SIGNOFF) sim $(CONFIG) dc --corner tt
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 
 # tests and a compile of the sequencer
 check: unit rtl regenerate
 
 unit:
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(PYTHON) -m unittest discover -s tests -v
 
 rtl:
 	mkdir -p build/rtl
@@ -43,8 +43,10 @@ rtl/residue_table.svh: rtl/noise_tt.rec tools/residue_table.py
 
 # refresh the typical noise record from a comparator_noise run
 noise-record:
-	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner tt | tee build/noise_tt.txt
-	grep -o 'noise_mv=[0-9.eE+-]*' build/noise_tt.txt | sed 's/=/ = /' > rtl/noise_tt.rec
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner tt --samples 0 -j 1 | tee build/noise_tt.txt
+	{ echo "comparator noise at tt, schematic, from make noise-record"; \
+	  grep -o 'noise_mv=[0-9.eE+-]*' build/noise_tt.txt | sed 's/=/ = /'; } > rtl/noise_tt.rec
 
 signoff:
 	for config in signoff/*.toml; do \

@@ -63,7 +63,7 @@ class Run:
                        f".include \"{self.netlist}\"\n.include \"{core}\"\n{body}\n.end\n")
         return path
 
-    def ngspice(self, deck, minutes=25):
+    def ngspice(self, deck, minutes=40):
         """Run a deck in its own folder; any simulator error, time-out or non-zero exit fails. The CPU
         time of each run is kept from the child's own resource usage."""
         log = os.path.splitext(deck)[0] + ".log"
@@ -88,10 +88,6 @@ class Run:
 
 
 # sources and loads shared by the decks
-
-# The whole converter runs at reltol 1e-3, which halves its CPU time. On one conversion the top-plate
-# differential agreed with a 1e-4 run within 0.002 LSB (median, away from edges).
-LOOSE_TOLERANCE = ".option reltol=1e-3\n"
 
 
 def supplies(run):
@@ -166,7 +162,7 @@ def weight_run(run):
 
     probes = "v(xadc.topp) v(xadc.topn)"
     body = (supplies(run) + inputs(run, 0.0) + driven_controls(levels) + core_instance() + decision_loads()
-            + f"{LOOSE_TOLERANCE}.save {probes}\n.tran 0.1n {stop:.6g} 0 2n\n"
+            + f".save {probes}\n.tran 0.1n {stop:.6g} 0 2n\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata weights.txt {probes}\n.endc\n")
     run.ngspice(run.deck("weights", body))
 
@@ -190,7 +186,10 @@ def noise_sigma_mv(run):
         lines = source.read().splitlines()
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     text = run.ngspice(run.deck("comparator_noise", body))
-    return noise_sigma.sigma_from_log(text)
+    try:
+        return noise_sigma.sigma_mv(*noise_sigma.parse_log(text))
+    except noise_sigma.NoiseRecordError as error:
+        raise MeasureError(f"comparator noise run: {error}") from None
 
 
 def residue_table(run, sigma_mv, lsb_mv):
@@ -252,7 +251,7 @@ def conversion_body(run, sequencer, input_source, n_delay, conversions, probes, 
             + f".model to_analog dac_bridge out_low=0 out_high={run.vdd} out_undef={run.vdd / 2} t_rise=0.1n t_fall=0.1n\n"
             + "".join(f"x{name}_driver {name} {name}_logic vlogic 0 sg13g2_inv_1\n" for name in SEQUENCER_OUTPUTS)
             + core_instance() + decision_loads() + extra
-            + f"{LOOSE_TOLERANCE}.save {' '.join(probes)}\n.tran 0.1n {stop:.6g} 0 2n\n"
+            + f".save {' '.join(probes)}\n.tran 0.1n {stop:.6g} 0 2n\n"
             + f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt {' '.join(probes)}\n.endc\n")
 
 

@@ -59,17 +59,21 @@ xdrivers ctlp9 ctlp8 ctlp7 ctlp6 ctlp5 ctlp4 ctlp3 ctlp2 ctlp1
 xdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpi4 bpi3 bpi2 bpi1
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bni4 bni3 bni2 bni1 vss cdac
 
-* sampler and comparator stand-in, 20 fF a side
-xloadp topp vss cap_cmim w=3.6u l=3.6u
-xloadn topn vss cap_cmim w=3.6u l=3.6u
-
-* top-plate reset
-* Both plates are reset to vss and left floating from treset on. The p side
-* then rises by a full scale and the n side by half of it, which keeps both
-* below vref.
-xreset_inv reset_gate reset_n vlogic vss sg13g2_inv_1
-xresetp topp reset_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xresetn topn reset_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* sampler and comparator on the top plates
+* Both inputs sit at 0 V while the sampler tracks, and the plates float from
+* treset on. The p side then rises by a full scale and the n side by half of
+* it, which keeps both inside the supply.
+vinp_source inp_source 0 0
+vinn_source inn_source 0 0
+rinp inp_source inp 50
+rinn inn_source inn 50
+xtrack sample reset_n vlogic vss sg13g2_inv_1
+xsampler inp inn topp topn sample vdd vss sampler
+vcomparator_clock comparator_clock_source 0 {vdd}
+xcomparator_clock comparator_clock comparator_clock_source vlogic vss sg13g2_inv_1
+xcomparator topp topn comparator_clock outp outn vdd vss comparator
+xcapturep capturep outp vlogic vss sg13g2_inv_1
+xcapturen capturen outn vlogic vss sg13g2_inv_1
 
 .control
 save v(topp) v(topn) v(ctlp9) v(ctln9)

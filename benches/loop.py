@@ -12,7 +12,8 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 WARM_UP = 2
-CONVERSIONS = 16
+# 14 conversions at about 55 s of CPU each keep the bench under 15 minutes on one thread
+CONVERSIONS = 12
 N_DELAY = 6
 SAMPLE_RATE_HZ = 2e6
 SIGNAL_HZ = 331e3
@@ -54,7 +55,7 @@ def main():
     sine = f"sin({{common}} {{sign}}{amplitude:.6g} {SIGNAL_HZ:.6g})"
     body = converter.conversion_body(run, sequencer, converter.inputs(run, sine), N_DELAY, WARM_UP + CONVERSIONS,
                                      PROBES)
-    run.ngspice(run.deck("loop", body, core=core_path), minutes=28)
+    run.ngspice(run.deck("loop", body, core=core_path), minutes=55)
 
     conversions, injections = converter.read_conversions(run, run.folder)
     if len(conversions) < WARM_UP + CONVERSIONS or len(injections) < WARM_UP + CONVERSIONS:

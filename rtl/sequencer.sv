@@ -132,20 +132,9 @@ module sequencer #(
             primed <= 1'b1;
 
     // estimate, moved to the bin centre and clipped
-    logic signed [4:0] table_entry;
-    logic signed [5:0] centred;
-    logic signed [3:0] estimate;
-
-    always_comb begin
-        table_entry = RESIDUE_TABLE[5 * count +: 5];
-        centred = code[0] ? table_entry - 6'sd2 : table_entry + 6'sd2;
-        if (centred > 6'sd4)
-            estimate = 4'sd4;
-        else if (centred < -6'sd4)
-            estimate = -4'sd4;
-        else
-            estimate = centred[3:0];
-    end
+    wire signed [4:0] table_entry = RESIDUE_TABLE[5 * count +: 5];
+    wire signed [5:0] centred = code[0] ? table_entry - 6'sd2 : table_entry + 6'sd2;
+    wire signed [3:0] estimate = (centred > 6'sd4) ? 4'sd4 : (centred < -6'sd4) ? -4'sd4 : 4'(centred);
 
     // output register and delay line, cycle 0 of the next conversion
     wire publish = primed && (cycle == 5'd0);

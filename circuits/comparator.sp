@@ -1,0 +1,55 @@
+* Double-tail dynamic comparator with a set-reset output latch
+.subckt comparator inp inn clk outp outn vdd vss
+
+* clock buffer
+xclkbn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives the second tail and the next inverter, about 4 fF
+xclkbp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; twice the NMOS for equal edges
+xclken clke clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives the tail switch and both resets, about 2 fF
+xclkep clke clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; edges well under 100 ps
+cclkb clkb vss 0.5f ; 5 um route to the second tail
+cclke clke vss 1f ; 10 um route across the first stage
+
+* first stage
+xlimit tail vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; triode resistor of about 100k, 2 to 3 uA a side at the firing common mode
+xswitch common clke tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; a few kohm in series with the limit device
+xbleed common vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; about 1 uA in reset keeps the pair near its operating point for a quick start
+xinp drainp inp common vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 um2 gives 3.9 mV offset sigma, W/L 8 keeps 2 uA near weak inversion
+xinn drainn inn common vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; matched to xinp
+xcasp firstp vdd drainp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; hides the 4 fF pair drain from the integrating node
+xcasn firstn vdd drainn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xcasp
+xresp firstp clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, little charge kick onto a 2 fF node
+xresn firstn clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; matched to xresp
+cfirstp firstp vss 0.3f ; 3 um route to the second stage
+cfirstn firstn vss 0.3f ; 3 um route to the second stage
+
+* second stage
+xtop top clkb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; against xholdp, the latch takes over after a 0.5 V fall, first-stage gain 5 to 9 over the corners
+xlatchpp latchp latchn top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long, its current mismatch appears at the input divided by the first-stage gain
+xlatchpn latchn latchp top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matched to xlatchpp
+xlatchnp latchp latchn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; regeneration time constant about 30 ps on 14 fF
+xlatchnn latchn latchp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matched to xlatchnp
+xholdp latchp firstp vss vss sg13_lv_nmos w=0.3u l=0.39u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; 0.12 um2 for 16 mV sigma, about 2 mV at the input
+xholdn latchn firstn vss vss sg13_lv_nmos w=0.3u l=0.39u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matched to xholdp
+
+* latch output inverters
+xsetn setb latchp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; equal loads on both latch outputs whatever the held state
+xsetp setb latchp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; threshold near vdd/2, above the latch common mode before regeneration
+xclearn clearb latchn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matched to xsetn
+xclearp clearb latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matched to xsetp
+
+* set-reset latch
+xstaten1 state setb stackset vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked pair as strong as one 0.3 um device
+xstaten2 stackset stateb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked pair as strong as one 0.3 um device
+xstatep1 state setb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; sets the state within 100 ps
+xstatep2 state stateb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; keeper half of the latch
+xstatebn1 stateb clearb stackclear vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; matched to xstaten1
+xstatebn2 stackclear state vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; matched to xstaten2
+xstatebp1 stateb clearb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matched to xstatep1
+xstatebp2 stateb state vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matched to xstatep2
+
+* output drivers
+xoutpn outp stateb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; flop D pin and route, about 5 fF, in under 100 ps
+xoutpp outp stateb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; twice the NMOS for equal edges
+xoutnn outn state vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matched to xoutpn
+xoutnp outn state vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; matched to xoutpp
+.ends comparator

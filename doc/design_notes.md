@@ -3,6 +3,39 @@
 Each design failure met while building the converter, with its cause and the fix. Figures are from
 the schematic at the corner named.
 
+## Comparator
+
+**Decision memory from the output latch.** A NOR latch driven straight from the latch outputs loaded
+them unequally depending on the held state, and the trip point moved by about 0.9 mV over the
+common-mode trajectory with no mismatch at all. Inverters ahead of a NAND latch give equal loads and
+removed it.
+
+**Slow start of the first stage.** With the pair's common source floating high during reset, the
+current started near 10 % and ramped up, which delayed integration and lengthened the second
+stage's current burst. A weak always-on NMOS now keeps the pair near its operating point.
+
+**Gain falling at the high common mode.** With the cascode gate at vdd, the pair and cascode lost
+headroom when the latch took over late. The first-stage gain fell 20 to 30 % at vref/2 + vref/4 and
+the offset shift exceeded 1 mV. Sizing the second-stage tail against the pull-downs makes the latch
+take over earlier, and the gain now stays within about 10 % over the trajectory.
+
+**Second-stage offset of about 10 mV at the input.** Minimum-length latch PMOS carry the tail current
+into pull-downs in deep triode before takeover, so their mismatch was magnified. Latch PMOS of
+2/0.39 um and pull-downs of 0.3/0.39 um brought it to about 3.5 mV.
+
+**Solver stall in one fast mismatch sample.** The operating point left the output latch balanced,
+and its later fall stopped the run with a timestep too small. A `.nodeset` on the latch in each
+bench fixed it. In a related case the first bisection step applied exactly zero input and the
+symmetric nominal latch stayed balanced for a whole evaluation, so the bisection bracket is now off
+centre.
+
+**Noise below its floor (open).** The comparator must be noisy enough to dither the 18 firings, at
+least 1.0 mV. The first cut gives 0.38 to 0.55 mV over the corners. For an integrating first stage
+sigma^2 is about 4kT gamma / (A C), and this cut has a gain A of about 7 with about 10 fF on the
+integrating node. Lowering A raises the second-stage offset and its shift over the trajectory, and
+the node cannot go much below 2 fF, so no sizing of this topology was found that meets noise,
+offset and shift together. The row stays pending with its figure.
+
 ## Sampler
 
 **Hold leakage three times the budget.** A single bootstrapped switch with its gate at vss and one
@@ -34,12 +67,14 @@ and the held top plates have no DC path. The configuration sets rshunt to 1 Tohm
 per volt to each node, far below the device leakage that the hold budget counts.
 
 **Loop bench too slow for its budget.** The first whole conversion took about 70 s of CPU, which
-would put the 18-conversion loop bench over 15 minutes. Three causes were found. The transient's
-step limit defaulted to the 0.1 ns print step, the 28 sequencer outputs each went through a kit
-buffer (four devices) where an inverter serves, and reltol 1e-4 doubled the Newton work. With a
-2 ns step limit, inverters and reltol 1e-3 in the whole-converter decks, a conversion takes about
-23 s. On one conversion the top-plate differential agreed with the reltol 1e-4 run within 0.002 LSB
-(median, away from edges), so the looser tolerance costs nothing that the benches measure.
+would put the loop bench over 15 minutes. The transient's step limit had defaulted to the 0.1 ns
+print step, and the 28 sequencer outputs each went through a kit buffer (four devices) where an
+inverter serves. A 2 ns step limit and inverters brought a conversion to about 55 s. We then tried
+reltol 1e-3, which halved the time again and kept the top-plate differential within 0.002 LSB of a
+1e-4 run. It was dropped because the comparator then decided a residue of +0.13 mV as negative and
+the dc bench counted two count errors, which a 1e-4 run of the same input did not. The benches keep
+the configuration's reltol 1e-4, and the loop bench runs 2 warm-up and 12 measured conversions, so
+it stays under 15 minutes on one thread.
 
 ## DAC
 

@@ -1,0 +1,71 @@
+# bitresidue-sar
+
+bitresidue-sar is a band-pass SAR ADC macro on IHP SG13G2 for the low-IF channel of a narrowband
+receiver: 2 MS/s from 1.2 V, aiming at 62 dB SNDR over a 79 kHz band centred at fs/6. After its ten
+bit trials it fires the comparator 18 more times on the residue left on the DAC, maps the count of
+ones to a maximum-likelihood estimate of that residue, and injects the estimate N conversions
+later into the DAC through a quarter-LSB capacitor section. The residue is then shaped by
+1 - z^-N, and with N = 6 the noise transfer function has its zero at fs/6.
+
+```
+            sample                   cmp_clk            cmp_outp/n
+   vinp ---[sampler]---+-- topp ---[comparator]------------+
+   vinn ---[sampler]---+-- topn --------'                   |
+                       |                                    v
+                    [cdac] <-- bottom plates -- [dac_drivers] <-- ctl, inj -- [sequencer] -- dout, est
+                                                   vrefp/vrefn                  clk, rst_n, n_delay
+```
+
+| Block | Source | Contents |
+| --- | --- | --- |
+| sampler | circuits/sampler.sp | two bootstrapped NMOS top-plate switches with cross-coupled dummies, 250 fF boot capacitors, shared clock buffer |
+| cdac | circuits/cdac.sp, written by circuits/cdac_gen.py | 515 cap_cmim a side, every unit its own instance, 10-bit array plus four quarter units |
+| dac_drivers | circuits/dac_drivers.sp | one bottom-plate inverter per group on vrefp and vrefn, tapered predrivers on vdd |
+| comparator | circuits/comparator.sp | double-tail dynamic comparator, cascoded NMOS pair, decision held in a set-reset latch |
+| adc_core | circuits/adc_core.sp | the four blocks wired, with estimated wire loads |
+| sequencer | rtl/sequencer.sv | timing, SAR register, firing count, residue table, delay line, injection code |
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), from the CI run of
+`signoff run signoff/adc.toml` on this commit. Rows that miss their limit are listed in
+signoff/pending with their figures.
+
+RESULTS_TABLE
+
+The comparator's noise is below the specification's floor of 1.0 mV at every corner, so the
+estimator gets less dither than it was planned for. doc/design_notes.md explains why and what was
+tried. The real-number model, the sequencer's own benches and flow, and every layout are not built
+yet, so the SNDR rows and the model agreement have no figure.
+
+## Use
+
+The tools are ngspice 45 with Icarus Verilog (for the sequencer inside ngspice through d_cosim),
+Yosys with read_slang, Python 3 with NumPy, and the IHP SG13G2 kit under `PDK_ROOT`. The project
+also needs `signoff`, the sign-off command of this workplace, which runs the benches at every
+corner and mismatch sample and judges each figure against signoff/adc.limits.toml. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending.
+
+From a fresh clone:
+
+| Command | What it does |
+| --- | --- |
+| `make converter` | the converter at typical: the dc bench (weight run, four DC inputs through the sequencer) and the loop bench (noise run, table, 14 conversions of a sine with injection), printing their figures |
+| `make check` | the tests of the scripts and the residue table tool, a compile of the sequencer in Icarus and Yosys, and a check that generated files equal their generators' output |
+| `bash .ci/run` | installs what is missing, runs `make check`, runs `signoff run` on every configuration in signoff/ with each bench's run time, and prints signoff/pending |
+
+`make noise-record` refreshes rtl/noise_tt.rec from a typical comparator_noise run, and
+`make rtl/residue_table.svh` rebuilds the committed table from it.
+
+## Layout of the tree
+
+| Folder | Contents |
+| --- | --- |
+| circuits/ | one block a file, and the DAC generator |
+| rtl/ | the sequencer, its d_cosim wrapper and the generated typical residue table |
+| benches/ | ngspice decks, the whole-converter benches (dc.py, loop.py) and their measurement code |
+| tools/ | the residue table tool, the CI run-time report and the datasheet plots |
+| signoff/ | the configuration, the specification's limits (a copy of the locked file) and the pending list |
+| tests/ | unit tests; tests/cases/ holds the inputs we wrote |
+| doc/ | datasheet, design review table and design notes |
