@@ -205,6 +205,25 @@ def residue_table(run, sigma_mv, lsb_mv):
     return done.stdout.strip()
 
 
+def prepare(run):
+    """Weight run, comparator noise and residue table at this corner, and the sequencer compiled with
+    that table. Returns (FS of the p side, FS of the n side, LSB in V, sigma in mV, compiled sequencer)."""
+    full_scale_p, full_scale_n, _ = weight_run(run)
+    lsb_v = measure.lsb(full_scale_p, full_scale_n)
+    sigma_mv = noise_sigma_mv(run)
+    sequencer = compile_sequencer(run, residue_table(run, sigma_mv, lsb_v * 1e3))
+    return full_scale_p, full_scale_n, lsb_v, sigma_mv, sequencer
+
+
+def main(name, body):
+    """Entry point of a command bench: its figures on stdout, any failure on stderr with exit 1."""
+    try:
+        print(measure.figure_lines(body(Run())))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def compile_sequencer(run, table):
     """The sequencer with this run's table, for d_cosim."""
     output = run.path("sequencer.vvp")

@@ -45,13 +45,8 @@ def convert(run, sequencer, name, input_lsb, lsb_v):
     return rows
 
 
-def main():
-    run = converter.Run()
-    full_scale_p, full_scale_n, _ = converter.weight_run(run)
-    lsb_v = measure.lsb(full_scale_p, full_scale_n)
-    sigma_mv = converter.noise_sigma_mv(run)
-    table = converter.residue_table(run, sigma_mv, lsb_v * 1e3)
-    sequencer = converter.compile_sequencer(run, table)
+def figures(run):
+    full_scale_p, full_scale_n, lsb_v, sigma_mv, sequencer = converter.prepare(run)
 
     with ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
         jobs = [pool.submit(convert, run, sequencer, name, value, lsb_v) for name, value in INPUTS.items()]
@@ -63,7 +58,7 @@ def main():
             table_file.write(f"{row['input']} {row['conversion']} {row['dout']} {row['ones']} {row['est']} "
                              f"{row['residue_lsb']:+.4f} {row['error_lsb']:+.4f} {int(row['count_error'])}\n")
 
-    figures = {
+    return {
         "max_error_lsb": measure.worst([row["error_lsb"] for row in rows]),
         "count_errors": sum(row["count_error"] for row in rows),
         "full_scale_mv": (full_scale_p + full_scale_n) / 2 * 1e3,
@@ -73,12 +68,7 @@ def main():
         "conversion_cpu_s": max(seconds for deck, seconds in run.cpu_s.items() if deck.endswith("conversions.sp"))
                             / CONVERSIONS,
     }
-    print(measure.figure_lines(figures))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"dc: {error}", file=sys.stderr)
-        sys.exit(1)
+    converter.main("dc", figures)

@@ -1,6 +1,5 @@
 """loop bench: the converter with a seeded noise source at the comparator input, N = 6, a sine near fs/6."""
 
-import math
 import os
 import re
 import sys
@@ -35,14 +34,9 @@ def noisy_core(core_text, sigma_v, period_s, delay_s):
     return _COMPARATOR.sub(lambda match: f"{source}{match[1]}topp_noisy{match[2]}", core_text)
 
 
-def main():
-    run = converter.Run()
-    full_scale_p, full_scale_n, _ = converter.weight_run(run)
+def figures(run):
+    full_scale_p, full_scale_n, lsb_v, sigma_mv, sequencer = converter.prepare(run)
     full_scale_v = (full_scale_p + full_scale_n) / 2
-    lsb_v = measure.lsb(full_scale_p, full_scale_n)
-    sigma_mv = converter.noise_sigma_mv(run)
-    table = converter.residue_table(run, sigma_mv, lsb_v * 1e3)
-    sequencer = converter.compile_sequencer(run, table)
 
     period = measure.CLOCK_PERIOD_NS * 1e-9
     with open(os.path.join(converter.ROOT, "circuits", "adc_core.sp")) as source:
@@ -85,7 +79,7 @@ def main():
 
     window = (measure.cycle_time(start, WARM_UP, 0) * 1e-9, measure.cycle_time(start, WARM_UP + CONVERSIONS, 0) * 1e-9)
     supply = -(waves["i(vdd)"] + waves["i(vrefp_source)"])
-    figures = {
+    return {
         "estimate_error_lsb": measure.rms(estimate_errors),
         "injection_error_lsb": measure.worst(injection_errors),
         "supply_ua": measure.mean_current(time_s, supply, *window) * 1e6,
@@ -93,14 +87,7 @@ def main():
         "lsb_mv": lsb_v * 1e3,
         "cpu_s": sum(run.cpu_s.values()),
     }
-    if any(not math.isfinite(value) for value in figures.values()):
-        raise MeasureError(f"figure without a value: {figures}")
-    print(measure.figure_lines(figures))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    converter.main("loop", figures)

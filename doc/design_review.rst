@@ -75,7 +75,8 @@ First review
      - serious
      - Offset found by slow ramps takes 40 to 90 CPU minutes over 120 mismatch runs.
      - Trip points by bisection in the offset and delay benches.
-     - CI log of each bench's run time (tools/cpu_report.py).
+     - CI log of each bench's run time (tools/cpu_report.py). In the last CI run the 40 offset
+       samples took 759 s together and no offset run took more than 25 s.
    * - B3
      - serious
      - DAC unit mismatch of 0.43 % per Cu is not shaped. A model with nominal weights would claim
@@ -130,8 +131,9 @@ Second reading
        flop 0.4 ns late captures the reset level.
      - The comparator's output stage holds the decision through reset, until the next evaluation
        decides, so the capture edge can be late by almost half a clock period.
-     - comparator_delay checks the hold. Timing cmp_outp and cmp_outn in the flow is *not covered
-       yet*, because the flow is not built.
+     - comparator_delay prints hold_ns, the time the decision outlasts the capture edge, and the
+       row capture_hold of our configuration holds it to at least 0.5 ns (7.94 ns at slow).
+       Timing cmp_outp and cmp_outn in the flow is *not covered yet*, because the flow is not built.
    * - 5
      - serious
      - Comparator rows that bind after extraction can pass on the schematic.

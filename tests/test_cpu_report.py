@@ -31,6 +31,18 @@ class CpuReport(unittest.TestCase):
             self.assertEqual(max(times["delay"], key=lambda run: run[1])[1], 12)
             self.assertEqual(max(times["noise"], key=lambda run: run[1])[0], os.path.join("noise", "fast"))
 
+    def test_command_bench_cpu(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "command.log"), "w") as log:
+                log.write("max_error_lsb = 0.375\ncpu_s = 850.9\n")
+            self.assertEqual(cpu_report.command_cpu_seconds(folder), 850.9)
+            with open(os.path.join(folder, "command.log"), "w") as log:
+                log.write("cpu_s = 850.9\ncpu_s = 12\n")
+            self.assertIsNone(cpu_report.command_cpu_seconds(folder))
+            with open(os.path.join(folder, "command.log"), "w") as log:
+                log.write("cpu_s = lots\n")
+            self.assertIsNone(cpu_report.command_cpu_seconds(folder))
+
     def test_missing_or_empty_folder_fails(self):
         with tempfile.TemporaryDirectory() as spec:
             with self.assertRaises(FileNotFoundError):

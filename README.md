@@ -31,7 +31,28 @@ Every figure below is from the schematic (no block is drawn yet), from the CI ru
 `signoff run signoff/adc.toml` on this commit. Rows that miss their limit are listed in
 signoff/pending with their figures.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corners | Bench |
+| --- | --- | --- | --- | --- |
+| DC error, four inputs, every conversion | at most 2 LSB | 0.375 LSB | tt, slow, fast (0.375 at each) | dc |
+| ones counts against the residue's sign | 0 | 0 | tt, slow, fast | dc |
+| estimation error | at most 0.5 LSB rms | 0.402 LSB rms | tt | loop |
+| injection error | at most 0.125 LSB | 0.0027 LSB | tt | loop |
+| supply plus reference current | at most 60 uA | 15.8 uA | tt | loop |
+| start-up of the bootstrap | at most 2 samples | 1 | tt, slow, fast | startup |
+| decision time at 1 mV past the trip point | at most 5 ns | 2.40 ns (1.63 at fast) | tt, slow, fast | comparator_delay |
+| decision time, 40 mismatch samples | at most 5 ns | 2.53 ns | slow | comparator_delay |
+| comparator noise | 1.0 to 3.0 mV rms | **0.38 to 0.55 mV, missed** | tt, slow, fast | comparator_noise |
+| comparator offset | sigma at most 10 mV | 5.2 mV | tt, 40 samples | comparator_offset |
+| offset shift over the trajectory (own row) | sigma at most 0.5 mV | 0.29 mV | tt, 40 samples | comparator_offset |
+| decision held after the capture edge (own row) | at least 0.5 ns | 7.94 ns | tt, slow, fast | comparator_delay |
+| settled DAC error, full scale and bit 9 | at most 0.5 LSB | 0.0033 LSB | slow | dac_settling |
+| the same at every corner (own row) | at most 0.5 LSB | 0.171 LSB (fast) | tt, slow, fast | dac_settling |
+| model agreement, band-pass SNDR, injection gain | | not built | | model |
+| sequencer bench, reset, slack, routing | | not built | | sequencer |
+
+The full scale from the weight run is 1186.6 mV at tt, a gain error of -1.12 % against vref
+(1068.9 mV and -1.03 % at slow, 1303.9 mV and -1.22 % at fast). The comparator noise behind the
+loop bench's noise source is the 0.455 mV that the same run measured.
 
 The comparator's noise is below the specification's floor of 1.0 mV at every corner, so the
 estimator gets less dither than it was planned for. doc/design_notes.md explains why and what was

@@ -1,0 +1,91 @@
+# bitresidue-sar datasheet
+
+bitresidue-sar is a fully differential 10-bit SAR ADC at 2 MS/s whose residue is shaped by
+1 - z^-N. After the ten bit trials the comparator fires 18 more times on the residue held on the
+DAC top plates, the count of ones is mapped to a residue estimate in quarter LSB, and the estimate
+is injected N conversions later through a section of four quarter-unit capacitors. With N = 6 the
+shaping has its zero at fs/6, the centre of the 79 kHz signal band.
+
+This is a first cut. Every figure here comes from the schematic, with junction areas and estimated
+wire loads, because no block is drawn yet. The real-number model, which carries SNDR and SFDR, is
+not built yet.
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| vinp, vinn | in | input, common mode vref/2, full scale about +-vref differential (FS below) |
+| vrefp, vrefn | in | DAC references, vrefp = vref (equal to vdd), vrefn = 0 V |
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| clk | in | 60 MHz, 30 cycles a conversion |
+| rst_n | in | asynchronous assert, released on a clock edge; clears the delay line |
+| n_delay[3:0] | in | static N, 1 to 8; 0 turns injection off, 9 to 15 act as 8 |
+| dout[9:0], dout_valid | out | offset-binary code, valid for one clock after each conversion |
+| est[3:0], ones[4:0] | out | last estimate (signed quarter LSB) and firing count, for test |
+
+## Timing
+
+| Cycles | Action |
+| --- | --- |
+| 0 to 1.5 | track (25 ns); bottom plates return to their start state; estimate of the last conversion formed |
+| 1 | code, estimate and count registered, dout_valid high for one clock, estimate pushed into the delay line |
+| 2 | injection code from delay tap N applied |
+| 2.5 to 11.5 | ten trials, one per cycle in the low half of clk; each decision moves the next bit at the following rising edge |
+| 12.5 to 29.5 | eighteen firings on the residue |
+
+The comparator holds each decision in a set-reset latch until the next evaluation decides, so the
+decision stays valid for the whole reset half after the capture edge (hold_ns below).
+
+## Performance
+
+All figures are from the schematic, from the CI run of `signoff run signoff/adc.toml`, at the
+corners named (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C, with the kit's
+resistor and capacitor corners).
+
+| Quantity | tt | slow | fast | Limit | Source |
+| --- | --- | --- | --- | --- | --- |
+| full scale FS, differential | 1186.6 mV | 1068.9 mV | 1303.9 mV | | dc, weight run |
+| gain error against vref | -1.12 % | -1.03 % | -1.22 % | | dc, weight run |
+| LSB, FS / 512 | 2.318 mV | 2.088 mV | 2.547 mV | | dc, weight run |
+| DC error, four inputs, three conversions each | 0.375 LSB | 0.375 LSB | 0.375 LSB | at most 2 LSB | dc |
+| count errors | 0 | 0 | 0 | 0 | dc |
+| estimation error | 0.402 LSB rms | | | at most 0.5 LSB rms | loop |
+| injection error | 0.0027 LSB | | | at most 0.125 LSB | loop |
+| supply plus reference current | 15.8 uA | | | at most 60 uA | loop |
+| bootstrap start-up | 1 sample | 1 sample | 1 sample | at most 2 | startup |
+| comparator decision time, 1 mV past trip | 1.89 ns | 2.40 ns | 1.63 ns | at most 5 ns | comparator_delay |
+| decision time, worst of 40 mismatch samples | | 2.53 ns | | at most 5 ns | comparator_delay |
+| decision held after the capture edge | 7.95 ns | 7.94 ns | 7.96 ns | at least 0.5 ns | comparator_delay |
+| comparator noise, input-referred | 0.455 mV | 0.376 mV | 0.551 mV | 1.0 to 3.0 mV, missed | comparator_noise |
+| comparator offset, sigma of 40 samples | 5.2 mV | | | at most 10 mV | comparator_offset |
+| offset shift over the trajectory, sigma of 40 samples | 0.29 mV | | | at most 0.5 mV | comparator_offset |
+| DAC error 7 ns after a driver edge | 0.0115 LSB | 0.0033 LSB | 0.171 LSB | at most 0.5 LSB | dac_settling |
+
+The noise is an estimate from .noise on the first stage, held at its mid-integration point at the
+firing common mode: sigma squared is the white input-referred density divided by twice the
+integration time measured in a transient at the same corner, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The loop bench's noise source is sized from it.
+At fast the floating top plate drifts by about 4.5 uV/ns after the full-scale step (0.09 mV over the
+last 20 ns of the reading), which over the 93 ns from the 7 ns point to the settled reading accounts
+for the 0.17 LSB. The bench drives that plate to 1.3 V above a 0 V input, so the off sampler switch
+sees its largest drain voltage there.
+
+The band-pass SNDR, the injection gain, SFDR and the model's agreement with the transistors need
+the real-number model, which is not built yet.
+
+## Plots
+
+![Top-plate differential through one conversion](plots/conversion_tt.png)
+
+The top plates through the first conversion of the zero_plus input of the dc bench at typical:
+the ten trials halve the differential each cycle, and the 18 firings then read the held residue.
+
+![Estimate against the residue](plots/estimate_tt.png)
+
+The loop bench at typical: each conversion's estimate against the residue read on the top plates
+just before the firings, measured from the bin centre. With the comparator's low noise (0.455 mV,
+about 0.2 LSB) the counts saturate within about 0.4 LSB of the threshold, so most estimates come out
+as zero and the injection is rarely used. This is why the specification puts a floor of 1.0 mV on
+the comparator's noise, and it is the main open item of this cut.
+
+Both plots are written by tools/datasheet_plots.py from the CI run's folders.
