@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the specification and
-the plan and worked concrete failing cases through it. A second reading of the plan and the
-specification added cases 1 to 5 below. This table keeps each serious finding, what was changed,
+The architecture was reviewed before any circuit existed, by reviewers who saw only the
+specification and the architecture and worked concrete failing cases through it. A second reading
+of both added cases 1 to 5 below. This table keeps each serious finding, what was changed,
 and the test or run that now covers it. A finding marked *not covered yet* has no test in this
 tree, and the reason is given.
 
@@ -76,7 +76,7 @@ First review
      - Offset found by slow ramps takes 40 to 90 CPU minutes over 120 mismatch runs.
      - Trip points by bisection in the offset and delay benches.
      - CI log of each bench's run time (tools/cpu_report.py). In the last CI run the 40 offset
-       samples took 759 s together and no offset run took more than 25 s.
+       samples took 721 s together and no offset run took more than 23 s.
    * - B3
      - serious
      - DAC unit mismatch of 0.43 % per Cu is not shaped. A model with nominal weights would claim
