@@ -242,7 +242,7 @@ RESET_RELEASE_S = 30e-9
 CLOCK_DELAY_S = 5e-9
 
 
-def conversion_body(run, sequencer, input_source, n_delay, conversions, probes, extra=""):
+def conversion_body(run, sequencer, input_source, n_delay, conversions, probes):
     """adc_core with the sequencer through d_cosim, the bench clock through a kit inverter, from reset."""
     period = measure.CLOCK_PERIOD_NS * 1e-9
     stop = RESET_RELEASE_S + (conversions * measure.CYCLES + 6) * period
@@ -269,7 +269,7 @@ def conversion_body(run, sequencer, input_source, n_delay, conversions, probes, 
               f"[{' '.join(name + '_logic' for name in SEQUENCER_OUTPUTS)}] to_analog\n"
             + f".model to_analog dac_bridge out_low=0 out_high={run.vdd} out_undef={run.vdd / 2} t_rise=0.1n t_fall=0.1n\n"
             + "".join(f"x{name}_driver {name} {name}_logic vlogic 0 sg13g2_inv_1\n" for name in SEQUENCER_OUTPUTS)
-            + core_instance() + decision_loads() + extra
+            + core_instance() + decision_loads()
             + f".save {' '.join(probes)}\n.tran 0.1n {stop:.6g} 0 2n\n"
             + f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt {' '.join(probes)}\n.endc\n")
 
