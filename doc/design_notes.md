@@ -85,3 +85,15 @@ before each measure and tests it afterwards.
 **Leakage read as settling at fast.** At 85 C the floating top plate drifts by about 2 nA through
 the off reset switch, which dominates the 7 ns error reading. The deck fails if the last 20 ns of a
 step move by more than 0.05 LSB, so a drifting plate is never taken as a settling figure.
+
+## Budgets that did not hold
+
+**Cq/Cu at the capacitor corners.** The architecture expected the cap corners to move Cq/Cu by under
+0.1 %, because they scale the area term only. The perimeter share of the small Cq is larger, so the
+ratio Cu/Cq is 3.9948 at typical, 4.0100 at slow (+0.38 %) and 3.9765 at fast (-0.46 %), read from
+the generator's capacitances at each corner. The injection step moves by about 0.004 LSB, far inside
+its 0.125 LSB budget.
+
+**Comparator noise with gain.** The budget asks for 1.2 to 2.0 mV of noise and a first-stage gain of
+at least 6 together. With sigma^2 about 4kT gamma / (A C), that needs under about 1.3 fF on the
+integrating node, which this kit's devices do not give (see the comparator's noise note above).
