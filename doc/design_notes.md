@@ -91,7 +91,7 @@ step move by more than 0.05 LSB, so a drifting plate is never taken as a settlin
 **Cq/Cu at the capacitor corners.** The architecture expected the cap corners to move Cq/Cu by under
 0.1 %, because they scale the area term only. The perimeter share of the small Cq is larger, so the
 ratio Cu/Cq is 3.9948 at typical, 4.0100 at slow (+0.38 %) and 3.9765 at fast (-0.46 %), read from
-the generator's capacitances at each corner. The injection step moves by about 0.004 LSB, far inside
+the cmim model with the area term scaled by 10 % either way. The injection step moves by about 0.004 LSB, far inside
 its 0.125 LSB budget.
 
 **Comparator noise with gain.** The budget asks for 1.2 to 2.0 mV of noise and a first-stage gain of
