@@ -68,8 +68,13 @@ def main(argv):
         print(f"  {bench:20s} {len(runs):4d} runs  total {sum(s for _, s in runs):8.1f} s  "
               f"longest {longest[1]:7.1f} s ({longest[0]})")
         for relative, _ in runs:
-            cpu = command_cpu_seconds(os.path.join(spec_folder, relative))
-            if cpu is not None:
+            folder = os.path.join(spec_folder, relative)
+            if not os.path.isfile(os.path.join(folder, "command.log")):
+                continue
+            cpu = command_cpu_seconds(folder)
+            if cpu is None:
+                print(f"  {'':20s} {relative}: no single readable 'cpu_s = value' line, CPU time not known")
+            else:
                 print(f"  {'':20s} {relative}: {cpu:.1f} s of ngspice CPU, as the bench reports it")
     return 0
 
