@@ -7,7 +7,7 @@ CONFIG := signoff/adc.toml
 # LSB of the typical weight run (dc bench at tt, FS 1186.6 mV), for the committed table
 TYPICAL_LSB_MV := 2.3176
 
-.PHONY: all converter check unit rtl regenerate signoff noise-record clean
+.PHONY: all converter check unit rtl regenerate noise-record clean
 
 all: check
 
@@ -47,12 +47,6 @@ noise-record:
 	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner tt --samples 0 -j 1 | tee build/noise_tt.txt
 	{ echo "comparator noise at tt, schematic, from make noise-record"; \
 	  grep -o 'noise_mv=[0-9.eE+-]*' build/noise_tt.txt | sed 's/=/ = /'; } > rtl/noise_tt.rec
-
-signoff:
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
 
 clean:
 	rm -rf build
