@@ -47,6 +47,7 @@ module sequencer #(
     logic       cmp_enable;
     logic [9:0] code;
     logic [4:0] count;
+    logic       begun;
     logic       primed;
     logic signed [3:0] delay_line [0:7];
 
@@ -66,16 +67,18 @@ module sequencer #(
     assign run_n = reset_sync[1];
 
     // cycle counter
+    // Reset parks the counter in the last cycle, so the first edge after release starts a full
+    // track phase while the sampler has been holding, and the boot capacitors charging, since power-up.
     always_ff @(posedge clk or negedge run_n)
         if (!run_n)
-            cycle <= '0;
+            cycle <= 5'(LAST_CYCLE);
         else
             cycle <= (cycle == LAST_CYCLE) ? 5'd0 : cycle + 5'd1;
 
     // sampling window, cycles 0 to 1.5
     always_ff @(posedge clk or negedge run_n)
         if (!run_n)
-            track <= 1'b1;
+            track <= 1'b0;
         else
             track <= (cycle == LAST_CYCLE) || (cycle == 5'd0);
 
@@ -126,10 +129,15 @@ module sequencer #(
 
     // first full conversion
     always_ff @(posedge clk or negedge run_n)
-        if (!run_n)
+        if (!run_n) begin
+            begun <= 1'b0;
             primed <= 1'b0;
-        else if (cycle == LAST_CYCLE)
-            primed <= 1'b1;
+        end else begin
+            if (cycle == 5'd0)
+                begun <= 1'b1;
+            if (cycle == LAST_CYCLE && begun)
+                primed <= 1'b1;
+        end
 
     // estimate, moved to the bin centre and clipped
     wire signed [4:0] table_entry = RESIDUE_TABLE[5 * count +: 5];
