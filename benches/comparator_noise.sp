@@ -45,8 +45,6 @@ let half = $&supply/2
 let quarter = $&supply/4
 let middle = 0
 let integration = 0
-let density = 0
-let flatness = 0
 
 * integration time: evaluate clock at half swing until the latch outputs' mean reaches vdd/4
 tran 10p 9.3n
@@ -63,20 +61,17 @@ let integration = (takeover - integration_start)*1e9
 destroy all
 delete all
 
-* white density at 50 MHz, above the 1/f corner and far below the 720 MHz input pole
+* spectrum of the pinned drain currents from the conversion rate up
+* Noise slower than the 18 firings of one conversion (3.33 MHz) is common to all of them and acts
+* as offset, not as dither, so the sweep starts there. noise_sigma.py averages it over the window.
 alter vpinp dc = $&middle
 alter vpinn dc = $&middle
-noise v(sensep, sensen) vnoisep lin 3 25meg 75meg
+noise v(sensep, sensen) vnoisep dec 40 3.333meg 200g
 setplot noise1
-let density = inoise_spectrum[1]^2
-let flatness = vecmax(inoise_spectrum^2)/vecmin(inoise_spectrum^2)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 setplot const
-
-if flatness < 1.1
-  echo "noise_density_v2hz = $&density"
-  echo "integration_ns = $&integration"
-else
-  echo "Error: the input-referred density varies by more than 10 % between 25 and 75 MHz"
-end
+echo "integration_ns = $&integration"
 .endc
 .end

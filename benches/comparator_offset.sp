@@ -91,9 +91,11 @@ end
 * figures
 if broken = 0
   let offset = trips[0]*1e3
-  let shift = (vecmax(trips) - vecmin(trips))*1e3
+  let shift_highest = (trips[1] - trips[0])*1e3
+  let shift_final = (trips[2] - trips[0])*1e3
   echo "offset_mv = $&offset"
-  echo "shift_mv = $&shift"
+  echo "shift_highest_mv = $&shift_highest"
+  echo "shift_final_mv = $&shift_final"
 else
   echo "Error: a firing left the outputs undecided, or a trip point lies outside 100 mV"
 end

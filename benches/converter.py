@@ -187,7 +187,7 @@ def noise_sigma_mv(run):
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     text = run.ngspice(run.deck("comparator_noise", body))
     try:
-        return noise_sigma.sigma_mv(*noise_sigma.parse_log(text))
+        return noise_sigma.sigma_from_run(text, run.path(noise_sigma.SPECTRUM_FILE))
     except noise_sigma.NoiseRecordError as error:
         raise MeasureError(f"comparator noise run: {error}") from None
 

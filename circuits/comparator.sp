@@ -9,16 +9,26 @@ xclkep clke clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 cclkb clkb vss 0.5f ; 5 um route to the second tail
 cclke clke vss 1f ; 10 um route across the first stage
 
+* bias
+* A resistor into a diode sets about 1.4 uA at slow and 4 uA at fast, mirrored twice into the tail.
+xbiasres vdd biasn vss rhigh w=0.5u l=100u ; 425 kohm at slow, long enough that the current barely depends on the diode
+xbiasdiode biasn biasn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reference of the tail mirror, same length
+cbiasn biasn vss 2f ; 20 um route to the tail
+
 * first stage
-xlimit tail vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; triode resistor of about 100k, 2 to 3 uA a side at the firing common mode
-xswitch common clke tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; a few kohm in series with the limit device
-xbleed common vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; about 1 uA in reset keeps the pair near its operating point for a quick start
-xinp drainp inp common vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 um2 gives 3.9 mV offset sigma, W/L 8 keeps 2 uA near weak inversion
-xinn drainn inn common vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; matched to xinp
-xcasp firstp vdd drainp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; hides the 4 fF pair drain from the integrating node
+xtail tail biasn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; current source, four times the diode, keeps the pair current as the common mode climbs
+xswitch common clke tail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; a few mV in series with the tail
+xbleed common vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps the common source near its operating point in reset for a quick start
+xgatep inp gatep vss rhigh w=0.5u l=30u ; about 100 kohm, its RC with the gate near the integration time adds thermal noise for the estimator's dither
+xgaten inn gaten vss rhigh w=0.5u l=30u ; matched to xgatep
+xinp drainp gatep common vss sg13_lv_nmos w=0.7u l=0.7u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; 0.49 um2, about 3 fF of gate for the resistor's kT/C, 7.9 mV of offset sigma
+xinn drainn gaten common vss sg13_lv_nmos w=0.7u l=0.7u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; matched to xinp
+xcasp firstp vdd drainp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; hides the pair drain from the integrating node
 xcasn firstn vdd drainn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xcasp
-xresp firstp clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, little charge kick onto a 2 fF node
+xresp firstp clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, little charge kick onto a 3 fF node
 xresn firstn clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; matched to xresp
+cgatep gatep vss 0.2f ; 2 um from the resistor to the gate
+cgaten gaten vss 0.2f ; 2 um from the resistor to the gate
 cfirstp firstp vss 0.3f ; 3 um route to the second stage
 cfirstn firstn vss 0.3f ; 3 um route to the second stage
 

@@ -1,12 +1,13 @@
-10 kohm resistor at 27 C, known noise density for the noise sigma script
+10 kohm resistor into 0.1 pF at 27 C, a one-pole spectrum of known shape for the noise sigma script
 vsource in 0 dc 0 ac 1
 rseries in out 10k
-rload out 0 1e15
+cload out 0 0.1p
 .control
-noise v(out) vsource lin 3 1k 1meg
+noise v(out) vsource dec 40 1meg 200g
 setplot noise1
-let density = inoise_spectrum[1]^2
-echo "noise_density_v2hz = $&density"
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 echo "integration_ns = 1"
 .endc
 .end
