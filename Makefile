@@ -34,6 +34,8 @@ regenerate:
 	cmp circuits/cdac.sp build/regenerate/cdac.sp
 	$(PYTHON) tools/residue_table.py --record rtl/noise_tt.rec --lsb-mv $(TYPICAL_LSB_MV) --svh build/regenerate/residue_table.svh
 	cmp rtl/residue_table.svh build/regenerate/residue_table.svh
+	sh tests/cases/sequencer_run/generate.sh build/regenerate/sequencer.log
+	cmp tests/cases/sequencer_run/sequencer.log build/regenerate/sequencer.log
 
 circuits/cdac.sp: circuits/cdac_gen.py
 	$(PYTHON) circuits/cdac_gen.py $@

@@ -1,4 +1,4 @@
-"""Decks and runs of the whole converter: the weight run, the comparator noise run and conversions with
+"""Decks and runs of the whole converter: the weight run, the comparator noise and trip-point runs,
 the sequencer in the loop through d_cosim."""
 
 import os
@@ -205,14 +205,79 @@ def residue_table(run, sigma_mv, lsb_mv):
     return done.stdout.strip()
 
 
+class Prepared:
+    """What every conversion bench needs from its corner: FS of each side and the LSB in V, the
+    comparator's sigma in mV, this run's packed residue table and the sequencer compiled with it."""
+
+    def __init__(self, full_scale_p, full_scale_n, sigma_mv, table, sequencer):
+        self.full_scale_p, self.full_scale_n = full_scale_p, full_scale_n
+        self.lsb_v = measure.lsb(full_scale_p, full_scale_n)
+        self.sigma_mv, self.table, self.sequencer = sigma_mv, table, sequencer
+
+
 def prepare(run):
     """Weight run, comparator noise and residue table at this corner, and the sequencer compiled with
-    that table. Returns (FS of the p side, FS of the n side, LSB in V, sigma in mV, compiled sequencer)."""
+    that table."""
     full_scale_p, full_scale_n, _ = weight_run(run)
-    lsb_v = measure.lsb(full_scale_p, full_scale_n)
     sigma_mv = noise_sigma_mv(run)
-    sequencer = compile_sequencer(run, residue_table(run, sigma_mv, lsb_v * 1e3))
-    return full_scale_p, full_scale_n, lsb_v, sigma_mv, sequencer
+    table = residue_table(run, sigma_mv, measure.lsb(full_scale_p, full_scale_n) * 1e3)
+    return Prepared(full_scale_p, full_scale_n, sigma_mv, table, compile_sequencer(run, table))
+
+
+# comparator trip point
+
+TRIP_FIRINGS = 15
+_TRIP = re.compile(r"^trip_mv = (\S+)$", re.M)
+
+
+def trip_point_body(run, common_v):
+    """The comparator on DAC-sized top plates and its adc_core output load, with the differential
+    input found by bisection at which the decision turns, one firing a step."""
+    return (f"vsupply vdd 0 {run.vdd}\n"
+            f"vclock clock_source 0 pulse({run.vdd} 0 1n 50p 50p 8.283n 16.667n)\n"
+            "xclock clk clock_source vdd 0 sg13g2_inv_1\n"
+            f"vinp sourcep 0 dc {common_v:.6g}\nvinn sourcen 0 dc {common_v:.6g}\n"
+            "rsourcep sourcep inp 50\nrsourcen sourcen inn 50\n"
+            "xtopp inp 0 cap_cmim w=54u l=54u\nxtopn inn 0 cap_cmim w=54u l=54u\n"
+            "xdut inp inn clk outp outn vdd 0 comparator\n"
+            "cwoutp outp 0 15f\ncwoutn outn 0 15f\n"
+            "xloadp loadp outp vdd 0 sg13g2_inv_1\nxloadn loadn outn vdd 0 sg13g2_inv_1\n"
+            ".control\nsave v(outp) v(outn)\n"
+            f"let common = {common_v:.9g}\nlet half = {run.vdd / 2:.6g}\n"
+            # An off-centre bracket keeps every firing off exactly zero input.
+            "let low = -0.0999\nlet high = 0.1001\nlet moved_low = 0\nlet moved_high = 0\n"
+            "let broken = 0\nlet count = 0\nlet middle = 0\nlet levelp = 0\nlet leveln = 0\nlet decision = 0\n"
+            f"while count < {TRIP_FIRINGS}\n"
+            "  let middle = (low + high)/2\n  let levelp = common + middle/2\n  let leveln = common - middle/2\n"
+            "  alter vinp dc = $&levelp\n  alter vinn dc = $&leveln\n  tran 50p 9.3n\n"
+            "  let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]\n"
+            "  if abs(decision) < half\n    let broken = 1\n  end\n"
+            "  if decision > 0\n    let high = middle\n    let moved_high = 1\n"
+            "  else\n    let low = middle\n    let moved_low = 1\n  end\n"
+            "  destroy all\n  let count = count + 1\nend\n"
+            "if moved_low = 0\n  let broken = 1\nend\nif moved_high = 0\n  let broken = 1\nend\n"
+            "if broken = 0\n  let trip = (low + high)/2*1e3\n  echo \"trip_mv = $&trip\"\n"
+            "else\n  echo \"trip point not found: a firing left the outputs undecided, or it lies outside 100 mV\"\nend\n"
+            ".endc\n")
+
+
+def read_trip_mv(text):
+    """The trip point printed by the trip deck, in mV; anything but one number fails."""
+    found = _TRIP.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"trip run printed {len(found)} trip points, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"trip point is not a number: {found[0]!r}") from None
+    if not abs(value) < 100:
+        raise MeasureError(f"trip point {value} mV lies outside the 100 mV bracket")
+    return value
+
+
+def trip_point_v(run, common_v):
+    """Differential input at which the comparator turns, at one common mode, on this run's netlist."""
+    return read_trip_mv(run.ngspice(run.deck("comparator_trip", trip_point_body(run, common_v)))) * 1e-3
 
 
 def main(name, body):

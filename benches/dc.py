@@ -10,11 +10,17 @@ import converter  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# differential inputs in LSB, at odd eighths so that no residue lands on a threshold
+# Differential inputs in LSB, at odd eighths so that no residue lands on a threshold. Two land in
+# odd codes at 3/8 of their bin and two in even codes at 5/8, so the firings must count all ones on
+# the first pair and none on the second. With any end entry of the table an injection moves an odd
+# code's input by -1 to +2 quarters and an even one's by -2 to +1, which keeps every input in its bin.
+# The odd pair is negative and the even pair positive: the residue error on the top plates has the
+# input's opposite sign (0.12 LSB at slow near full scale), so this way it widens the margin to the
+# threshold instead of eating it.
 INPUTS = {
-    "zero_plus": 0.375,
-    "msb_minus": -255.875,
-    "msb_plus": 256.125,
+    "zero_minus": -0.625,
+    "msb_minus": -254.625,
+    "msb_plus": 256.625,
     "full_plus": 460.625,
 }
 CONVERSIONS = 3
@@ -22,48 +28,74 @@ N_DELAY = 1
 PROBES = ["v(xadc.topp)", "v(xadc.topn)"]
 
 
-def convert(run, sequencer, name, input_lsb, lsb_v):
+def final_common_v(vref):
+    """Common mode of the top plates during the firings."""
+    return vref / 2 + vref / 6
+
+
+def convert(run, sequencer, name, input_lsb, lsb_v, trip_lsb):
     folder = run.path(name)
     body = converter.conversion_body(run, sequencer, converter.inputs(run, input_lsb * lsb_v), N_DELAY,
                                      CONVERSIONS, PROBES)
     run.ngspice(run.deck("conversions", body, folder=folder))
-    conversions, _ = converter.read_conversions(run, folder)
+    conversions, injections = converter.read_conversions(run, folder)
     if len(conversions) < CONVERSIONS:
         raise MeasureError(f"{name}: {len(conversions)} conversions logged, expected {CONVERSIONS}")
     conversions = conversions[:CONVERSIONS]
 
     time_s, waves = measure.read_columns(os.path.join(folder, "wave.txt"), PROBES)
     start = measure.first_edge(conversions)
+    codes = measure.injections_by_conversion(injections, start)
     rows = []
     for index, conversion in enumerate(conversions):
+        if index not in codes:
+            raise MeasureError(f"{name}: no injection logged in conversion {index}")
         at = measure.cycle_time(start, index, 12.4) * 1e-9
         residue = float((measure.sample(time_s, waves["v(xadc.topp)"], at)
                          - measure.sample(time_s, waves["v(xadc.topn)"], at))[0]) / lsb_v
-        rows.append({"input": name, "conversion": index, **conversion, "residue_lsb": residue,
+        ideal = measure.ideal_residue(conversion["dout"], input_lsb + codes[index] / 4)
+        rows.append({"input": name, "conversion": index, **conversion, "injected": codes[index],
+                     "residue_lsb": residue, "residue_error_lsb": residue - ideal,
                      "error_lsb": measure.dc_error(conversion["dout"], input_lsb),
-                     "count_error": measure.count_error(conversion["ones"], residue)})
+                     "count_error": measure.count_error(conversion["ones"], residue, trip_lsb)})
     return rows
 
 
+def committed_table_differences(run_table):
+    """Entries of the committed typical table that differ from the table this run built."""
+    with open(os.path.join(converter.ROOT, "rtl", "residue_table.svh")) as header:
+        committed = measure.committed_table(header.read())
+    return measure.table_differences(committed, measure.table_entries(run_table))
+
+
 def figures(run):
-    full_scale_p, full_scale_n, lsb_v, sigma_mv, sequencer = converter.prepare(run)
+    prepared = converter.prepare(run)
+    lsb_v = prepared.lsb_v
+    trip_v = converter.trip_point_v(run, final_common_v(run.vref))
 
     with ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
-        jobs = [pool.submit(convert, run, sequencer, name, value, lsb_v) for name, value in INPUTS.items()]
+        jobs = [pool.submit(convert, run, prepared.sequencer, name, value, lsb_v, trip_v / lsb_v)
+                for name, value in INPUTS.items()]
         rows = [row for job in jobs for row in job.result()]
 
     with open(run.path("dc_conversions.txt"), "w") as table_file:
-        table_file.write("input conversion dout ones est residue_lsb error_lsb count_error\n")
+        table_file.write("input conversion dout ones est injected residue_lsb residue_error_lsb error_lsb count_error\n")
         for row in rows:
             table_file.write(f"{row['input']} {row['conversion']} {row['dout']} {row['ones']} {row['est']} "
-                             f"{row['residue_lsb']:+.4f} {row['error_lsb']:+.4f} {int(row['count_error'])}\n")
+                             f"{row['injected']} {row['residue_lsb']:+.4f} {row['residue_error_lsb']:+.4f} "
+                             f"{row['error_lsb']:+.4f} {int(row['count_error'])}\n")
 
     return {
         "max_error_lsb": measure.worst([row["error_lsb"] for row in rows]),
         "count_errors": sum(row["count_error"] for row in rows),
-        "full_scale_mv": (full_scale_p + full_scale_n) / 2 * 1e3,
-        "gain_error_pct": ((full_scale_p + full_scale_n) / 2 / run.vref - 1) * 100,
-        "sigma_mv": sigma_mv,
+        "odd_codes": sum(row["dout"] % 2 for row in rows),
+        "nonzero_injections": sum(row["injected"] != 0 for row in rows),
+        "ideal_dac_residue_error_lsb": measure.worst([row["residue_error_lsb"] for row in rows]),
+        "trip_mv": trip_v * 1e3,
+        "table_differences": committed_table_differences(prepared.table),
+        "full_scale_mv": (prepared.full_scale_p + prepared.full_scale_n) / 2 * 1e3,
+        "gain_error_pct": ((prepared.full_scale_p + prepared.full_scale_n) / 2 / run.vref - 1) * 100,
+        "sigma_mv": prepared.sigma_mv,
         "cpu_s": sum(run.cpu_s.values()),
         "conversion_cpu_s": max(seconds for deck, seconds in run.cpu_s.items() if deck.endswith("conversions.sp"))
                             / CONVERSIONS,

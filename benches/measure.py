@@ -86,6 +86,44 @@ def first_edge(conversions, tolerance_ns=1.0):
     return float(starts[0])
 
 
+INJECT_CYCLE = 3
+
+
+def injections_by_conversion(injections, first_edge_ns, tolerance_ns=1.0):
+    """Injection code of each conversion, counted from the first, keyed by its index. Each code is
+    logged at the edge that ends cycle 2 of its own conversion; a line off that rhythm, or a second
+    line for one conversion, fails."""
+    codes = {}
+    for injection in injections:
+        place = (injection["time_ns"] - first_edge_ns) / CLOCK_PERIOD_NS - INJECT_CYCLE
+        index = round(place / CYCLES)
+        if index < 0 or abs(place - index * CYCLES) * CLOCK_PERIOD_NS > tolerance_ns:
+            raise MeasureError(f"injection logged at {injection['time_ns']:.3f} ns, off the conversion rhythm")
+        if index in codes:
+            raise MeasureError(f"two injections logged in conversion {index}")
+        codes[index] = injection["code"]
+    return codes
+
+
+def injection_mismatches(conversions, injections, n_delay):
+    """Conversions whose injection code differs from the estimate of the conversion N earlier, sign
+    included; before N conversions have ended the delay line holds zeros. A conversion that has no
+    logged injection, or whose source estimate was never logged, fails."""
+    if not 1 <= n_delay <= 8:
+        raise MeasureError(f"N = {n_delay} is outside 1 to 8")
+    codes = injections_by_conversion(injections, first_edge(conversions))
+    if not codes or sorted(codes) != list(range(len(codes))):
+        raise MeasureError(f"injections logged for conversions {sorted(codes)}, expected 0 onwards without a gap")
+    mismatches = 0
+    for index, code in codes.items():
+        source = index - n_delay
+        if source >= len(conversions):
+            raise MeasureError(f"conversion {index} injects the estimate of conversion {source}, which was not logged")
+        expected = conversions[source]["est"] if source >= 0 else 0
+        mismatches += code != expected
+    return mismatches
+
+
 def sample(time_s, values, at_s):
     """Values of a waveform at given times, by linear interpolation; a time outside the record fails."""
     time_s = np.asarray(time_s, dtype=float)
@@ -111,11 +149,21 @@ def dc_error(dout, input_lsb):
     return dout - HALF_SCALE + 0.5 - input_lsb
 
 
-def count_error(ones, residue_lsb):
-    """A noiseless comparator gives 18 ones on a positive residue and none on a negative one."""
-    if residue_lsb == 0:
-        raise MeasureError("residue exactly on the threshold")
-    return ones != (FIRINGS if residue_lsb > 0 else 0)
+def count_error(ones, residue_lsb, trip_lsb):
+    """A noiseless comparator gives 18 ones on a residue above its trip point and none below it."""
+    if residue_lsb == trip_lsb:
+        raise MeasureError("residue exactly on the trip point")
+    return ones != (FIRINGS if residue_lsb > trip_lsb else 0)
+
+
+def ideal_residue(dout, input_lsb):
+    """Top-plate differential that an ideal DAC leaves after the ten trials, in LSB: the input (with
+    any injected step) less the last trial's threshold, which lies at the odd code boundary below an
+    odd code and above an even one."""
+    if not 0 <= dout < 2 * HALF_SCALE:
+        raise MeasureError(f"code {dout} out of range")
+    threshold = (dout | 1) - HALF_SCALE
+    return input_lsb - threshold
 
 
 def rms(values):
@@ -161,6 +209,44 @@ def read_columns(path, names):
     if rows.shape[1] != len(header) or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: garbled data")
     return rows[:, 0], {name: rows[:, index + 1] for index, name in enumerate(names)}
+
+
+# residue tables
+
+_PACKED = re.compile(r"(\d+)'h([0-9a-fA-F_]+)")
+_DEFINE = re.compile(r"^`define\s+RESIDUE_TABLE_TYPICAL\s+(\S+)\s*$", re.M)
+TABLE_ENTRIES = FIRINGS + 1
+ENTRY_BITS = 5
+
+
+def table_entries(packed):
+    """The 19 signed entries of a packed table such as 95'h0821..., entry k at bits [5k+4:5k]."""
+    match = _PACKED.fullmatch(packed.strip())
+    if not match or int(match[1]) != TABLE_ENTRIES * ENTRY_BITS:
+        raise MeasureError(f"not a packed {TABLE_ENTRIES}-entry table: {packed!r}")
+    value = int(match[2].replace("_", ""), 16)
+    if value >> (TABLE_ENTRIES * ENTRY_BITS):
+        raise MeasureError(f"packed table wider than {TABLE_ENTRIES * ENTRY_BITS} bits: {packed!r}")
+    entries = []
+    for count in range(TABLE_ENTRIES):
+        field = (value >> (ENTRY_BITS * count)) & (2 ** ENTRY_BITS - 1)
+        entries.append(field - 2 ** ENTRY_BITS if field >> (ENTRY_BITS - 1) else field)
+    return entries
+
+
+def committed_table(svh_text):
+    """Entries of the typical table from the text of rtl/residue_table.svh."""
+    found = _DEFINE.findall(svh_text)
+    if len(found) != 1:
+        raise MeasureError(f"expected one RESIDUE_TABLE_TYPICAL define, found {len(found)}")
+    return table_entries(found[0])
+
+
+def table_differences(table, other):
+    """Count of entries in which two tables differ."""
+    if len(table) != TABLE_ENTRIES or len(other) != TABLE_ENTRIES:
+        raise MeasureError(f"tables of {len(table)} and {len(other)} entries, expected {TABLE_ENTRIES}")
+    return sum(mine != theirs for mine, theirs in zip(table, other))
 
 
 def figure_lines(figures):

@@ -22,8 +22,8 @@ def read_table(path):
 
 
 def conversion_plot(pyplot, dc_folder, output):
-    """Top-plate differential through the first conversion of the zero_plus input."""
-    folder = os.path.join(dc_folder, "zero_plus")
+    """Top-plate differential through the first conversion of the zero_minus input."""
+    folder = os.path.join(dc_folder, "zero_minus")
     time_s, waves = measure.read_columns(os.path.join(folder, "wave.txt"), ["v(xadc.topp)", "v(xadc.topn)"])
     with open(os.path.join(folder, "sequencer.log")) as log:
         conversions, _, _ = measure.read_log(log.read())
