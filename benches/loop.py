@@ -35,8 +35,9 @@ def noisy_core(core_text, sigma_v, period_s, delay_s):
 
 
 def figures(run):
-    full_scale_p, full_scale_n, lsb_v, sigma_mv, sequencer = converter.prepare(run)
-    full_scale_v = (full_scale_p + full_scale_n) / 2
+    prepared = converter.prepare(run)
+    lsb_v, sigma_mv = prepared.lsb_v, prepared.sigma_mv
+    full_scale_v = (prepared.full_scale_p + prepared.full_scale_n) / 2
 
     period = measure.CLOCK_PERIOD_NS * 1e-9
     with open(os.path.join(converter.ROOT, "circuits", "adc_core.sp")) as source:
@@ -47,16 +48,19 @@ def figures(run):
 
     amplitude = 10 ** (AMPLITUDE_DBFS / 20) * full_scale_v / 2
     sine = f"sin({{common}} {{sign}}{amplitude:.6g} {SIGNAL_HZ:.6g})"
-    body = converter.conversion_body(run, sequencer, converter.inputs(run, sine), N_DELAY, WARM_UP + CONVERSIONS,
-                                     PROBES)
+    body = converter.conversion_body(run, prepared.sequencer, converter.inputs(run, sine), N_DELAY,
+                                     WARM_UP + CONVERSIONS, PROBES)
     run.ngspice(run.deck("loop", body, core=core_path), minutes=55)
 
     conversions, injections = converter.read_conversions(run, run.folder)
-    if len(conversions) < WARM_UP + CONVERSIONS or len(injections) < WARM_UP + CONVERSIONS:
-        raise MeasureError(f"{len(conversions)} conversions and {len(injections)} injections logged, "
-                           f"expected {WARM_UP + CONVERSIONS}")
+    if len(conversions) < WARM_UP + CONVERSIONS:
+        raise MeasureError(f"{len(conversions)} conversions logged, expected {WARM_UP + CONVERSIONS}")
+    conversions = conversions[:WARM_UP + CONVERSIONS]
     time_s, waves = measure.read_columns(run.path("wave.txt"), PROBES)
     start = measure.first_edge(conversions)
+    codes = measure.injections_by_conversion(injections, start)
+    if any(index not in codes for index in range(WARM_UP + CONVERSIONS)):
+        raise MeasureError(f"injections logged for conversions {sorted(codes)}, expected 0 to {WARM_UP + CONVERSIONS - 1}")
 
     def differential(at_ns):
         at = at_ns * 1e-9
@@ -67,21 +71,23 @@ def figures(run):
     with open(run.path("loop_conversions.txt"), "w") as table_file:
         table_file.write("conversion dout ones est residue_lsb estimate_error_lsb injected_code injected_lsb\n")
         for index in range(WARM_UP, WARM_UP + CONVERSIONS):
-            conversion, injection = conversions[index], injections[index]
+            conversion, code = conversions[index], codes[index]
             residue = differential(measure.cycle_time(start, index, 12.4))
             estimate_error = conversion["est"] / 4 - measure.centre_error(conversion["dout"], residue)
             injected = differential(measure.cycle_time(start, index, 2.45)) - differential(
                 measure.cycle_time(start, index, 1.9))
             estimate_errors.append(estimate_error)
-            injection_errors.append(injected - injection["code"] / 4)
+            injection_errors.append(injected - code / 4)
             table_file.write(f"{index} {conversion['dout']} {conversion['ones']} {conversion['est']} {residue:+.4f} "
-                             f"{estimate_error:+.4f} {injection['code']} {injected:+.4f}\n")
+                             f"{estimate_error:+.4f} {code} {injected:+.4f}\n")
 
     window = (measure.cycle_time(start, WARM_UP, 0) * 1e-9, measure.cycle_time(start, WARM_UP + CONVERSIONS, 0) * 1e-9)
     supply = -(waves["i(vdd)"] + waves["i(vrefp_source)"])
     return {
         "estimate_error_lsb": measure.rms(estimate_errors),
         "injection_error_lsb": measure.worst(injection_errors),
+        "injection_mismatches": measure.injection_mismatches(conversions, injections, N_DELAY),
+        "nonzero_injections": sum(code != 0 for code in codes.values()),
         "supply_ua": measure.mean_current(time_s, supply, *window) * 1e6,
         "sigma_mv": sigma_mv,
         "lsb_mv": lsb_v * 1e3,
