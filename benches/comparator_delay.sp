@@ -43,10 +43,13 @@ let middle = 0
 let trip = 0
 let first = 0
 let second = 0
+let third = 0
 let levelp = 0
 let leveln = 0
 let nextp = 0
 let nextn = 0
+let lastp = 0
+let lastn = 0
 let decision = 0
 let moved_low = 0
 let moved_high = 0
@@ -96,23 +99,34 @@ while which < 2
 * trip + 1 mV, after a firing 20 mV below that leaves outp low
   let first = trip - 0.02
   let second = trip + 0.001
+  let third = trip - 0.1
   let levelp = common + first/2
   let leveln = common - first/2
   let nextp = common + second/2
   let nextn = common - second/2
-  alter @vinp[pwl] = [ 0 $&levelp 10n $&levelp 10.5n $&nextp ]
-  alter @vinn[pwl] = [ 0 $&leveln 10n $&leveln 10.5n $&nextn ]
-  tran 20p 34n
+  let lastp = common + third/2
+  let lastn = common - third/2
+  alter @vinp[pwl] = [ 0 $&levelp 10n $&levelp 10.5n $&nextp 27n $&nextp 27.5n $&lastp ]
+  alter @vinn[pwl] = [ 0 $&leveln 10n $&leveln 10.5n $&nextn 27n $&nextn 27.5n $&lastn ]
+  tran 20p 40n
   meas tran preset_rising find v(outp) at=9.2n
   meas tran held_rising find v(outp) at=25.9n
   meas tran delay_rising trig v(clk) val=$&half rise=2 targ v(outp) val=$&swing rise=1 td=12n
 
-* the decision must outlast the capture edge, where the clock falls and the comparator resets
+* The decision must outlast the capture edge, where the clock falls and the comparator resets.
+* It is held until the next evaluation, 100 mV below the trip point, decides the other way; a
+* strong input decides fastest, so this is the shortest hold.
   let capture_rising = -1
-  let lost_rising = 34n
+  let lost_rising = -1
   meas tran capture_rising when v(clk)=$&half fall=2
-  meas tran lost_rising when v(outp)=$&half fall=1 td=26n
+  meas tran lost_rising when v(outp)=$&half fall=1 td=$&capture_rising
   if capture_rising < 0
+    let broken = 1
+  end
+  if lost_rising < capture_rising
+    let broken = 1
+  end
+  if v(outp)[length(v(outp)) - 1] > half
     let broken = 1
   end
   let holds[2*which + 0] = lost_rising - capture_rising
@@ -128,23 +142,34 @@ while which < 2
 * trip - 1 mV, after a firing 20 mV above that leaves outn low
   let first = trip + 0.02
   let second = trip - 0.001
+  let third = trip + 0.1
   let levelp = common + first/2
   let leveln = common - first/2
   let nextp = common + second/2
   let nextn = common - second/2
-  alter @vinp[pwl] = [ 0 $&levelp 10n $&levelp 10.5n $&nextp ]
-  alter @vinn[pwl] = [ 0 $&leveln 10n $&leveln 10.5n $&nextn ]
-  tran 20p 34n
+  let lastp = common + third/2
+  let lastn = common - third/2
+  alter @vinp[pwl] = [ 0 $&levelp 10n $&levelp 10.5n $&nextp 27n $&nextp 27.5n $&lastp ]
+  alter @vinn[pwl] = [ 0 $&leveln 10n $&leveln 10.5n $&nextn 27n $&nextn 27.5n $&lastn ]
+  tran 20p 40n
   meas tran preset_falling find v(outn) at=9.2n
   meas tran held_falling find v(outn) at=25.9n
   meas tran delay_falling trig v(clk) val=$&half rise=2 targ v(outn) val=$&swing rise=1 td=12n
 
-* the decision must outlast the capture edge, where the clock falls and the comparator resets
+* The decision must outlast the capture edge, where the clock falls and the comparator resets.
+* It is held until the next evaluation, 100 mV above the trip point, decides the other way; a
+* strong input decides fastest, so this is the shortest hold.
   let capture_falling = -1
-  let lost_falling = 34n
+  let lost_falling = -1
   meas tran capture_falling when v(clk)=$&half fall=2
-  meas tran lost_falling when v(outn)=$&half fall=1 td=26n
+  meas tran lost_falling when v(outn)=$&half fall=1 td=$&capture_falling
   if capture_falling < 0
+    let broken = 1
+  end
+  if lost_falling < capture_falling
+    let broken = 1
+  end
+  if v(outn)[length(v(outn)) - 1] > half
     let broken = 1
   end
   let holds[2*which + 1] = lost_falling - capture_falling
@@ -167,7 +192,7 @@ if broken = 0
   echo "decision_ns = $&slowest"
   echo "hold_ns = $&shortest_hold"
 else
-  echo "Error: a firing decided the wrong way, left the outputs undecided, or the trip point lies outside 100 mV"
+  echo "Error: a firing decided the wrong way, left the outputs undecided, kept its decision through the next evaluation, or the trip point lies outside 100 mV"
 end
 .endc
 .end
