@@ -131,8 +131,9 @@ Second reading
        flop 0.4 ns late captures the reset level.
      - The comparator's output stage holds the decision through reset, until the next evaluation
        decides, so the capture edge can be late by almost half a clock period.
-     - comparator_delay prints hold_ns, the time the decision outlasts the capture edge, and the
-       row capture_hold of our configuration holds it to at least 0.5 ns (7.94 ns at slow).
+     - comparator_delay prints hold_ns, the time from the capture edge until a next evaluation
+       100 mV on the other side of the trip point turns the output, and the row capture_hold of our
+       configuration holds it to at least 0.5 ns (9.42 ns at slow).
        Timing cmp_outp and cmp_outn in the flow is *not covered yet*, because the flow is not built.
    * - 5
      - serious

@@ -27,24 +27,31 @@ later into the DAC through a quarter-LSB capacitor section. The residue is then 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the CI run of
-`signoff run signoff/adc.toml` on this commit. Rows that miss their limit are listed in
-signoff/pending with their figures.
+Every figure below is from the schematic (no block is drawn yet). The rows of the dc, loop,
+injection_steps and comparator_delay benches come from single-corner `signoff sim` runs of this
+commit (dc at tt and slow, loop at tt, the two decks at tt, slow and fast). The other rows come from
+the CI run of `signoff run signoff/adc.toml` on the first cut. Rows that miss their limit are
+listed in signoff/pending with their figures.
 
 | Row | Limit | Figure | Corners | Bench |
 | --- | --- | --- | --- | --- |
-| DC error, four inputs, every conversion | at most 2 LSB | 0.375 LSB | tt, slow, fast (0.375 at each) | dc |
-| ones counts against the residue's sign | 0 | 0 | tt, slow, fast | dc |
-| estimation error | at most 0.5 LSB rms | 0.402 LSB rms | tt | loop |
-| injection error | at most 0.125 LSB | 0.0027 LSB | tt | loop |
-| supply plus reference current | at most 60 uA | 15.8 uA | tt | loop |
+| DC error, four inputs, every conversion | at most 2 LSB | 0.125 LSB | tt, slow | dc |
+| ones counts against the residue's side of the trip point | 0 | 0 | tt, slow | dc |
+| dc conversions in an odd code (own row) | at least 1 | 6 of 12 | tt, slow | dc |
+| dc conversions injecting a non-zero code (own row) | at least 1 | **0 at tt, missed**, 8 at slow | tt, slow | dc |
+| committed typical table against the typical run's (own row) | 0 entries differ | 0 | tt | dc |
+| estimation error | at most 0.5 LSB rms | 0.278 LSB rms | tt | loop |
+| injection error | at most 0.125 LSB | 0.0033 LSB | tt | loop |
+| injection code against the estimate N conversions earlier (own row) | 0 mismatches | 0 | tt | loop |
+| supply plus reference current | at most 60 uA | 16.0 uA | tt | loop |
+| injection steps -4 to +4 against k quarter units (own row) | at most 0.125 LSB | 0.0054 LSB (fast) | tt, slow, fast | injection_steps |
 | start-up of the bootstrap | at most 2 samples | 1 | tt, slow, fast | startup |
 | decision time at 1 mV past the trip point | at most 5 ns | 2.40 ns (1.63 at fast) | tt, slow, fast | comparator_delay |
 | decision time, 40 mismatch samples | at most 5 ns | 2.53 ns | slow | comparator_delay |
 | comparator noise | 1.0 to 3.0 mV rms | **0.38 to 0.55 mV, missed** | tt, slow, fast | comparator_noise |
 | comparator offset | sigma at most 10 mV | 5.2 mV | tt, 40 samples | comparator_offset |
 | offset shift over the trajectory (own row) | sigma at most 0.5 mV | 0.29 mV | tt, 40 samples | comparator_offset |
-| decision held after the capture edge (own row) | at least 0.5 ns | 7.94 ns | tt, slow, fast | comparator_delay |
+| decision held after the capture edge, until a 100 mV next decision (own row) | at least 0.5 ns | 9.09 ns (fast) | tt, slow, fast | comparator_delay |
 | settled DAC error, full scale and bit 9 | at most 0.5 LSB | 0.0033 LSB | slow | dac_settling |
 | the same at every corner (own row) | at most 0.5 LSB | 0.171 LSB (fast) | tt, slow, fast | dac_settling |
 | model agreement, band-pass SNDR, injection gain | | not built | | model |
@@ -52,7 +59,10 @@ signoff/pending with their figures.
 
 The full scale from the weight run is 1186.6 mV at tt, a gain error of -1.12 % against vref
 (1068.9 mV and -1.03 % at slow, 1303.9 mV and -1.22 % at fast). The comparator noise behind the
-loop bench's noise source is the 0.455 mV that the same run measured.
+loop bench's noise source is the 0.455 mV that the same run measured. The dc bench also reads the
+residue on the top plates against what an ideal DAC would leave for the same code and input
+(ideal_dac_residue_error_lsb): at most 0.070 LSB at tt and 0.125 LSB at slow, with the sign opposite
+to the input's.
 
 The comparator's noise is below the specification's floor of 1.0 mV at every corner, so the
 estimator gets less dither than it was planned for. doc/design_notes.md explains why and what was

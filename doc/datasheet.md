@@ -34,28 +34,37 @@ not built yet.
 | 12.5 to 29.5 | eighteen firings on the residue |
 
 The comparator holds each decision in a set-reset latch until the next evaluation decides, so the
-decision stays valid for the whole reset half after the capture edge (hold_ns below).
+decision stays valid for the whole reset half after the capture edge. The bench measures that hold
+up to the moment a next evaluation 100 mV on the other side of the trip point turns the output
+(hold_ns below).
 
 ## Performance
 
-All figures are from the schematic, from the CI run of `signoff run signoff/adc.toml`, at the
-corners named (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C, with the kit's
-resistor and capacitor corners).
+All figures are from the schematic, at the corners named (tt: 1.2 V, 27 C; slow: ss, 1.08 V,
+-40 C; fast: ff, 1.32 V, 85 C, with the kit's resistor and capacitor corners). The dc, loop,
+injection_steps and comparator_delay rows come from single-corner `signoff sim` runs of the current
+benches, the others from the CI run of `signoff run signoff/adc.toml` on the first cut. A blank
+cell was not run.
 
 | Quantity | tt | slow | fast | Limit | Source |
 | --- | --- | --- | --- | --- | --- |
 | full scale FS, differential | 1186.6 mV | 1068.9 mV | 1303.9 mV | | dc, weight run |
 | gain error against vref | -1.12 % | -1.03 % | -1.22 % | | dc, weight run |
 | LSB, FS / 512 | 2.318 mV | 2.088 mV | 2.547 mV | | dc, weight run |
-| DC error, four inputs, three conversions each | 0.375 LSB | 0.375 LSB | 0.375 LSB | at most 2 LSB | dc |
-| count errors | 0 | 0 | 0 | 0 | dc |
-| estimation error | 0.402 LSB rms | | | at most 0.5 LSB rms | loop |
-| injection error | 0.0027 LSB | | | at most 0.125 LSB | loop |
-| supply plus reference current | 15.8 uA | | | at most 60 uA | loop |
+| DC error, four inputs, three conversions each | 0.125 LSB | 0.125 LSB | | at most 2 LSB | dc |
+| count errors against the trip point | 0 | 0 | | 0 | dc |
+| comparator trip point at the firing common mode | -0.013 mV | -0.0007 mV | | | dc |
+| residue against an ideal DAC, worst | 0.070 LSB | 0.125 LSB | | | dc |
+| conversions injecting a non-zero code | 0 | 8 | | at least 1 | dc |
+| estimation error | 0.278 LSB rms | | | at most 0.5 LSB rms | loop |
+| injection error | 0.0033 LSB | | | at most 0.125 LSB | loop |
+| injection codes other than the estimate N earlier | 0 | | | 0 | loop |
+| supply plus reference current | 16.0 uA | | | at most 60 uA | loop |
+| injection step error, codes -4 to +4 | 0.0009 LSB | 0.0028 LSB | 0.0054 LSB | at most 0.125 LSB | injection_steps |
 | bootstrap start-up | 1 sample | 1 sample | 1 sample | at most 2 | startup |
 | comparator decision time, 1 mV past trip | 1.89 ns | 2.40 ns | 1.63 ns | at most 5 ns | comparator_delay |
 | decision time, worst of 40 mismatch samples | | 2.53 ns | | at most 5 ns | comparator_delay |
-| decision held after the capture edge | 7.95 ns | 7.94 ns | 7.96 ns | at least 0.5 ns | comparator_delay |
+| decision held after the capture edge | 9.20 ns | 9.42 ns | 9.09 ns | at least 0.5 ns | comparator_delay |
 | comparator noise, input-referred | 0.455 mV | 0.376 mV | 0.551 mV | 1.0 to 3.0 mV, missed | comparator_noise |
 | comparator offset, sigma of 40 samples | 5.2 mV | | | at most 10 mV | comparator_offset |
 | offset shift over the trajectory, sigma of 40 samples | 0.29 mV | | | at most 0.5 mV | comparator_offset |
@@ -70,6 +79,14 @@ last 20 ns of the reading), which over the 93 ns from the 7 ns point to the sett
 for the 0.17 LSB. The bench drives that plate to 1.3 V above a 0 V input, so the off sampler switch
 sees its largest drain voltage there.
 
+The injection steps follow the capacitor corner. Code +4 moves the top plates by 1.0009 LSB at tt,
+0.9973 LSB at slow and 1.0054 LSB at fast, because the kit's corners scale the area term of
+cap_cmim only and the quarter units carry a larger perimeter share than Cu. The residue that the dc
+bench reads on the top plates differs from an ideal DAC's by up to 0.070 LSB at tt and 0.125 LSB at
+slow, always with the sign opposite to the input's and about as large at 256 LSB as at 460 LSB.
+Its cause is not known yet. At tt no dc conversion injects anything, because with the low comparator
+noise every count of 0 or 18 maps to an estimate of 0.
+
 The band-pass SNDR, the injection gain, SFDR and the model's agreement with the transistors need
 the real-number model, which is not built yet.
 
@@ -77,7 +94,7 @@ the real-number model, which is not built yet.
 
 ![Top-plate differential through one conversion](plots/conversion_tt.png)
 
-The top plates through the first conversion of the zero_plus input of the dc bench at typical:
+The top plates through the first conversion of the dc bench's input nearest zero at typical:
 the ten trials halve the differential each cycle, and the 18 firings then read the held residue.
 
 ![Estimate against the residue](plots/estimate_tt.png)

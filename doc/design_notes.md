@@ -76,6 +76,34 @@ the dc bench counted two count errors, which a 1e-4 run of the same input did no
 the configuration's reltol 1e-4, and the loop bench runs 2 warm-up and 12 measured conversions, so
 it stays under 15 minutes on one thread.
 
+**Every dc input in an even code.** The first cut's four DC inputs all landed in even codes, so
+all 36 conversions counted no ones and every estimate was 0. A sequencer that never counts a one, or
+a comparator stuck low after the tenth trial, passed both dc rows. Two inputs now land in odd codes
+and two in even ones, and the count must follow the residue's side of the comparator's trip point,
+which the bench finds by bisection at the firing common mode on the same netlist (-0.013 mV at tt).
+Own rows hold the count of odd codes and of conversions that inject a non-zero code.
+
+**An input 21 uV from its threshold.** In the first choice of the new inputs the one near full
+scale sat in an odd code at 3/8 of its bin. At slow the injected quarter moved its ideal residue to
++0.125 LSB, and the top plates' residue error of -0.12 LSB left 0.010 LSB, about 21 uV, above a
+trip point of -0.7 uV. The count was still right, but a little kickback would have turned it into
+a count error. That residue error always has the input's opposite sign, so the odd codes now take
+the two negative inputs and the even codes the positive ones. Every residue then stays at least
+0.125 LSB from the trip point at tt and slow.
+
+**A hold time that could not fail.** comparator_delay stopped at 34 ns, before the next
+evaluation, and set the time of the lost decision to 34 ns before searching for it. The search
+never found anything, so hold_ns was the window length less the capture edge (7.94 ns at slow). The
+deck now runs a third evaluation 100 mV on the other side of the trip point, the search starts from
+-1 and must land after the capture edge, and the output must end on the new side. The hold is 9.20,
+9.42 and 9.09 ns at tt, slow and fast, half a clock period plus the fast decision.
+
+**A timing test that could not fail.** The test of first_edge built its log times with the same
+formula that first_edge inverts. It now reads a log that the real sequencer wrote in Icarus
+(tests/cases/sequencer_run) and checks the result against the third clock edge after reset release,
+taken from the testbench's own constants. The first testbench waited each half period rounded to
+1 ps, which drifted by 0.02 ns a conversion, so each edge now waits for its own absolute time.
+
 ## DAC
 
 **A failed measure looked like a number.** `if length(x) = 0` on a vector that a failed meas never
@@ -92,7 +120,8 @@ step move by more than 0.05 LSB, so a drifting plate is never taken as a settlin
 0.1 %, because they scale the area term only. The perimeter share of the small Cq is larger, so the
 ratio Cu/Cq is 3.9948 at typical, 4.0100 at slow (+0.38 %) and 3.9765 at fast (-0.46 %), read from
 the cmim model with the area term scaled by 10 % either way. The injection step moves by about 0.004 LSB, far inside
-its 0.125 LSB budget.
+its 0.125 LSB budget. The injection_steps deck measures a worst step error of 0.0009, 0.0028 and
+0.0054 LSB at tt, slow and fast.
 
 **Comparator noise with gain.** The budget asks for 1.2 to 2.0 mV of noise and a first-stage gain of
 at least 6 together. With sigma^2 about 4kT gamma / (A C), that needs under about 1.3 fF on the
