@@ -1,5 +1,5 @@
-"""Decks and runs of the whole converter: the weight run, the comparator noise and trip-point runs,
-the sequencer in the loop through d_cosim."""
+"""Decks and runs of the whole converter: the weight run, the comparator noise and trip-point runs, and
+conversions with the sequencer in the loop through d_cosim."""
 
 import os
 import re
