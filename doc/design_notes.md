@@ -97,3 +97,16 @@ its 0.125 LSB budget.
 **Comparator noise with gain.** The budget asks for 1.2 to 2.0 mV of noise and a first-stage gain of
 at least 6 together. With sigma^2 about 4kT gamma / (A C), that needs under about 1.3 fF on the
 integrating node, which this kit's devices do not give (see the comparator's noise note above).
+
+## Kit rules on the layout
+
+**Two wide lines hid each other.** tools/kit_rules.py first found no M1.e error between two 1 um
+Metal1 lines 0.2 um apart. The wide part of a line shares its edges with the line itself, and with
+KLayout's shielding on, those coincident edges shield the facing pair. The script runs its
+separation check unshielded. The kit's own deck keeps shielding on and misses the same case, which
+a run of its metal1 table on a test layout confirmed, so only our script guards wide-to-wide spacing.
+
+**LU.b in the kit's deck.** The deck flags an N+ area only when no part of it lies within 20 um of a
+tie. The layout rules ask that every part does, so a long N+ strip that starts near a tie and runs
+30 um past it passes the deck and fails our script. The script also counts a P+ active in PWell as a
+tie only where it carries a contact, and measures the Euclidean distance on a 0.1 nm grid.
