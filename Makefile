@@ -4,8 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
 
-# LSB of the typical weight run (dc bench at tt, FS 1186.6 mV), for the committed table
-TYPICAL_LSB_MV := 2.3176
+# LSB of the typical weight run (dc bench at tt, FS 1186.9 mV), for the committed table
+TYPICAL_LSB_MV := 2.3182
 
 .PHONY: all converter check unit rtl regenerate noise-record clean
 

@@ -2,8 +2,9 @@
 
 .param tedge=0.1n
 .param treset=20n
-.param tfull=30n
-.param tmsb=140n
+.param tprepare=30n
+.param tfull=130n
+.param tmsb=240n
 .csparam half={vdd/2}
 .csparam lsb={2*vref/1024}
 
@@ -18,10 +19,11 @@ rvrefn vrefn_ideal vrefn 10
 
 * sequencer stand-in: kit buffers on their own supply
 vfull full 0 pwl(0 0 {tfull} 0 {tfull+tedge} {vdd})
+vprepare prepare 0 pwl(0 {vdd} {tprepare} {vdd} {tprepare+tedge} 0 {tfull} 0 {tfull+tedge} {vdd})
 vmsb msb 0 pwl(0 0 {tmsb} 0 {tmsb+tedge} {vdd})
 vreset reset_n 0 pwl(0 0 {treset} 0 {treset+tedge} {vdd})
 
-xbp9 ctlp9 full vlogic vss sg13g2_buf_1
+xbp9 ctlp9 prepare vlogic vss sg13g2_buf_1
 xbp8 ctlp8 full vlogic vss sg13g2_buf_1
 xbp7 ctlp7 full vlogic vss sg13g2_buf_1
 xbp6 ctlp6 full vlogic vss sg13g2_buf_1
@@ -60,11 +62,12 @@ xdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpi4 bpi3 bpi2 bpi1
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bni4 bni3 bni2 bni1 vss cdac
 
 * sampler and comparator on the top plates
-* Both inputs sit at 0 V while the sampler tracks, and the plates float from
-* treset on. The p side then rises by a full scale and the n side by half of
-* it, which keeps both inside the supply.
-vinp_source inp_source 0 0
-vinn_source inn_source 0 0
+* Both inputs sit at vref/2, where the open switches leak least, and the plates float
+* from treset on. The p side's bit 9 samples on vrefp and drops to vrefn first, which
+* takes topp near 0 V, so that the full-scale rise of the whole p side ends near vref.
+* The n side's bit 9 then lifts topn by half a full scale. Both stay inside the supply.
+vinp_source inp_source 0 {vref/2}
+vinn_source inn_source 0 {vref/2}
 rinp inp_source inp 50
 rinn inn_source inn 50
 xtrack sample reset_n vlogic vss sg13g2_inv_1
@@ -77,7 +80,7 @@ xcapturen capturen outn vlogic vss sg13g2_inv_1
 
 .control
 save v(topp) v(topn) v(ctlp9) v(ctln9)
-tran 20p 250n
+tran 20p 350n
 
 let missing = 0
 let diff = v(topp) - v(topn)
@@ -88,21 +91,24 @@ meas tran full_edge when v(ctlp9)=$&half rise=1
 if full_edge < 0
   echo "error: no edge on ctlp9"
   let missing = missing + 1
-  let full_edge = 30n
+  let full_edge = 130n
 end
 let full_early_time = full_edge + 7n
 let full_settled_time = full_edge + 100n
 let full_before_time = full_edge - 1n
 let full_late_time = full_edge + 80n
+let full_quiet_time = full_edge + 20n
 let full_early = 1e3
 let full_settled = 1e3
 let full_before = 1e3
 let full_late = 1e3
+let full_quiet = 1e3
 meas tran full_early find diff at=$&full_early_time
 meas tran full_settled find diff at=$&full_settled_time
 meas tran full_before find diff at=$&full_before_time
 meas tran full_late find diff at=$&full_late_time
-if full_early > 100 or full_settled > 100 or full_before > 100 or full_late > 100
+meas tran full_quiet find diff at=$&full_quiet_time
+if full_early > 100 or full_settled > 100 or full_before > 100 or full_late > 100 or full_quiet > 100
   echo "error: full-scale step not measured"
   let missing = missing + 1
 end
@@ -113,21 +119,24 @@ meas tran msb_edge when v(ctln9)=$&half rise=1
 if msb_edge < 0
   echo "error: no edge on ctln9"
   let missing = missing + 1
-  let msb_edge = 140n
+  let msb_edge = 240n
 end
 let msb_early_time = msb_edge + 7n
 let msb_settled_time = msb_edge + 100n
 let msb_before_time = msb_edge - 1n
 let msb_late_time = msb_edge + 80n
+let msb_quiet_time = msb_edge + 20n
 let msb_early = 1e3
 let msb_settled = 1e3
 let msb_before = 1e3
 let msb_late = 1e3
+let msb_quiet = 1e3
 meas tran msb_early find diff at=$&msb_early_time
 meas tran msb_settled find diff at=$&msb_settled_time
 meas tran msb_before find diff at=$&msb_before_time
 meas tran msb_late find diff at=$&msb_late_time
-if msb_early > 100 or msb_settled > 100 or msb_before > 100 or msb_late > 100
+meas tran msb_quiet find diff at=$&msb_quiet_time
+if msb_early > 100 or msb_settled > 100 or msb_before > 100 or msb_late > 100 or msb_quiet > 100
   echo "error: bit 9 step not measured"
   let missing = missing + 1
 end
@@ -153,6 +162,14 @@ if drift_full > 0.05 or drift_msb > 0.05
   quit 1
 end
 
+* droop of the floating plates from 20 to 100 ns after each edge, long after settling
+let droop_full = abs(full_settled - full_quiet)/lsb
+let droop_msb = abs(msb_settled - msb_quiet)/lsb
+let droop_worst = droop_full
+if droop_msb > droop_full
+  let droop_worst = droop_msb
+end
+
 let error_full = abs(full_early - full_settled)/lsb
 let error_msb = abs(msb_early - msb_settled)/lsb
 let error_worst = error_full
@@ -165,6 +182,7 @@ echo "msb_step_lsb = $&msb_step"
 echo "error_fs_lsb = $&error_full"
 echo "error_msb_lsb = $&error_msb"
 echo "error_lsb = $&error_worst"
+echo "droop_lsb = $&droop_worst"
 .endc
 
 .end

@@ -3,7 +3,7 @@
 
 * clock buffer
 * sample_bar opens the switches, sample_buf follows one stage later, and sample_late_bar
-* comes about 0.4 ns after that through a long-channel stage. The boot capacitor bottom
+* comes about 0.4 ns after that through a loaded stage. The boot capacitor bottom
 * stays grounded until the gate has risen, because the bootstrap loop floats until the
 * follow device takes over and the rising gate would otherwise push the bottom plate
 * well below vss.
@@ -16,11 +16,15 @@ xbuffer_p1 sample_bar sample vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=
 xbuffer_n2 sample_buf sample_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xbuffer_p2 sample_buf sample_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* ground delay, the 1 um stage holds the ground about 0.4 ns past the gate rise
+* ground delay
 xbuffer_n3 delay_bar sample_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xbuffer_p3 delay_bar sample_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbuffer_n4 delay delay_bar vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xbuffer_p4 delay delay_bar vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The delay comes from a weak stage into a 7.6 fF load rather than from long channels. A 1 um
+* channel coupled its input edge into the lightly loaded delay node and swung it from -0.5 to
+* 1.9 V at fast. With small gates and the load it stays within 0.14 V of the rails.
+xbuffer_n4 delay delay_bar vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xbuffer_p4 delay delay_bar vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xdelay_load delay vss cap_cmim w=2.2u l=2.2u
 xbuffer_n5 sample_late_bar delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xbuffer_p5 sample_late_bar delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -31,13 +35,16 @@ cwire_sample_late_bar sample_late_bar vss 3f
 
 * p side
 
-* switch, 4 um for 400 ohm at slow and vin = vref; shared middle drain on the top plate
-xswitch_p topp gate_p vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* Switch, follow and hold devices sit in an isolated p-well on boot_bottom_p, which is the
+* input in track and vss in hold. Their gates reach vin + vdd, and a well on vss would put
+* that whole voltage between gate and bulk. Without body effect 3 um gives about 390 ohm at
+* slow with vin near vref. Shared middle drain on the top plate.
+xswitch_p topp gate_p vinp boot_bottom_p sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 
 * Copy of the n-side switch, held off, from the opposite input. Its leakage and input
 * feedthrough cancel those of the other side's switch, so the held difference does not
 * droop when one input sits near vss at 85 C.
-xdummy_p topp vss vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xdummy_p topp vss vinn vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 
 * boot capacitor, 250 fF, ten times the gate node for about 90 % of vdd
 xboot_p boot_top_p boot_bottom_p cap_cmim w=12.8u l=12.8u
@@ -49,37 +56,46 @@ xcharge_p vdd gate_p boot_top_p boot_top_p sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3
 xpass_p gate_p pass_gate_p boot_top_p boot_top_p sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * boot bottom to input in track, to vss in hold
-xfollow_p boot_bottom_p gate_p vinp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfollow_p boot_bottom_p gate_p vinp boot_bottom_p sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xground_p boot_bottom_p sample_late_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * pass gate control
 xrelease_p pass_gate_p sample_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xstart_p pass_gate_p sample_buf boot_bottom_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xhold_p pass_gate_p gate_p boot_bottom_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhold_p pass_gate_p gate_p boot_bottom_p boot_bottom_p sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* gate pulldown, 0.3 ns; the cascode keeps vdd across each device with the gate at vin + vdd
-xcascode_p gate_p vdd discharge_p vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdischarge_p discharge_p sample_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* gate pulldown
+* The cascode sits in its own isolated p-well on its source, so its drain junction sees no
+* more than its drain-source voltage. It is 4 um wide so that it carries the pulldown current
+* with its source still near vdd - Vth, and the drop across it stays near 1.5 V while the
+* gate falls from vin + vdd. The 0.26 um discharge device sets that current.
+xcascode_p gate_p vdd discharge_p discharge_p sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xdischarge_p discharge_p sample_bar vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * well, plate and wire estimates
+* isolated wells with their NWell ring on vdd, sized for the devices, taps and nBuLay enclosure
 cwell_p boot_top_p vss 5f
+xwell_p boot_bottom_p vdd vss isolbox w=10u l=6u
+xcascode_well_p discharge_p vdd vss isolbox w=7u l=6u
 cwire_gate_p gate_p vss 1f
 cwire_bottom_p boot_bottom_p vss 3f
 
 * n side
-xswitch_n topn gate_n vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xdummy_n topn vss vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xswitch_n topn gate_n vinn boot_bottom_n sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+xdummy_n topn vss vinp vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 xboot_n boot_top_n boot_bottom_n cap_cmim w=12.8u l=12.8u
 xcharge_n vdd gate_n boot_top_n boot_top_n sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpass_n gate_n pass_gate_n boot_top_n boot_top_n sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfollow_n boot_bottom_n gate_n vinn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfollow_n boot_bottom_n gate_n vinn boot_bottom_n sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xground_n boot_bottom_n sample_late_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrelease_n pass_gate_n sample_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xstart_n pass_gate_n sample_buf boot_bottom_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xhold_n pass_gate_n gate_n boot_bottom_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcascode_n gate_n vdd discharge_n vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdischarge_n discharge_n sample_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhold_n pass_gate_n gate_n boot_bottom_n boot_bottom_n sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcascode_n gate_n vdd discharge_n discharge_n sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xdischarge_n discharge_n sample_bar vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 cwell_n boot_top_n vss 5f
+xwell_n boot_bottom_n vdd vss isolbox w=10u l=6u
+xcascode_well_n discharge_n vdd vss isolbox w=7u l=6u
 cwire_gate_n gate_n vss 1f
 cwire_bottom_n boot_bottom_n vss 3f
 

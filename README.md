@@ -18,7 +18,7 @@ later into the DAC through a quarter-LSB capacitor section. The residue is then 
 
 | Block | Source | Contents |
 | --- | --- | --- |
-| sampler | circuits/sampler.sp | two bootstrapped NMOS top-plate switches with cross-coupled dummies, 250 fF boot capacitors, shared clock buffer |
+| sampler | circuits/sampler.sp | two bootstrapped NMOS top-plate switches in isolated p-wells, cross-coupled dummies, 250 fF boot capacitors, shared clock buffer |
 | cdac | circuits/cdac.sp, written by circuits/cdac_gen.py | 515 cap_cmim a side, every unit its own instance, 10-bit array plus four quarter units |
 | dac_drivers | circuits/dac_drivers.sp | one bottom-plate inverter per group on vrefp and vrefn, tapered predrivers on vdd |
 | comparator | circuits/comparator.sp | double-tail dynamic comparator, cascoded NMOS pair, decision held in a set-reset latch |

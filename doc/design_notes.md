@@ -47,12 +47,67 @@ sigma 0.033 LSB.
 
 **Boot capacitor bottom pushed below vss.** When the bottom-plate ground switch released together
 with the pass device, the bootstrap loop floated for a moment and the rising gate pushed the bottom
-plate to -0.28 V. The ground release now goes through a 1 um-channel delay stage, so it lasts until
-the follow device takes over (-0.08 V).
+plate to -0.28 V. The ground release now goes through a delay stage, so it lasts until the follow
+device has nearly taken over. In the sampler_stress deck at fast the bottom plate dips to -0.14 V
+(-0.10 V for the first cut's sampler in a trial run of the same deck), which forward-biases no
+junction measurably.
 
 **Input pulled at the sampling instant.** With the ground switch on the same phase as the gate
 pulldown, it pulled the input pin down through the still-on follow device by 6 mV. The late ground
 cut this to 2.8 mV.
+
+**Boot capacitors empty after reset.** In the first cut the sequencer held `sample` high through
+reset, so the boot capacitors never charged. The review of the first cut found the boot capacitor at
+0.08 V at fast with vinp at 1.30 V, and the first code 105 LSB low. The startup bench had missed
+this because it ran the clock through the supply ramp, and its count of 1 was only the supply at
+910 ns over its final value. The sequencer now holds `sample` low in reset and parks its counter in
+the last cycle, so the boot capacitors charge from power-up and the first edge after release starts
+a full track phase. The startup deck clocks the sampler the same way and reads the gate drive
+against the supply at the same instant. With the p input 20 mV under vref, the first track phase
+already has its full drive within 2.3 % at every corner (0.776 against 0.793 of the supply at
+fast), so boost_cycles is 0 at tt, slow and fast.
+
+**Delay node beyond the rails.** The 1 um-channel stage that delays the ground release swung its
+output from -0.52 to 1.91 V at fast. The long channels' gate capacitance coupled each input edge
+into a node that only one small inverter loaded. A stage with 0.5 um channels, 0.3 and 0.6 um wide,
+driving a 7.6 fF cmim gives the same delay (0.34 ns after sample_buf at fast, against 0.35 ns) and
+keeps the node between -0.13 and 1.46 V (sampler_stress at fast).
+
+**Gate and drain above the device rating.** With every NMOS bulk on vss, the switch, follow and
+hold devices had the whole boosted gate, vin + vdd, between gate and bulk, and the pulldown cascode
+had it on its drain. The review of the first cut found 1.98 V from drain to source on the
+conducting cascode, and the first cut's sampler gives 2.46 V from gate to bulk on the switch in a
+trial run of the sampler_stress deck at fast. The thin-oxide devices are rated for 1.65 V (SG13G2
+Process Specification, sections 2.1 to 2.3). The switch, follow and hold devices of each side now
+sit in an isolated p-well (the kit's isolbox, the process's iNMOS) tied to the boot capacitor's
+bottom plate, which is the input in track and vss in hold. The cascode has its own isolated well on
+its source, and grew to 4 um with a 0.26 um discharge device, so that its source stays near
+vdd - Vth while it carries the pulldown current. The largest voltage between two terminals of any
+sampler device is now 1.49 V at tt and slow (cascode, drain to source) and 1.48 V at fast (switch,
+drain to gate as track starts). Without body effect the switch could shrink from 4 to 3 um. It
+measures 390 ohm at slow with vin near vref, and the track time constant is 2.23 ns at slow, 1.62
+ns at tt and 1.40 ns at fast, inside the 550 ohm and 3 ns budgets.
+
+The stress figure holds for input steps between samples of up to one amplitude of a full-scale tone
+at fs/6, which is what the deck applies. A rail-to-rail step between two samples, which only
+full-scale content far outside the band can make, puts 1.85 V from drain to gate for about 0.6 ns as
+track starts at fast (trial run). An upward step also forward-biases the switch's drain junction to
+its well, by up to 0.40 V for about 0.6 ns at fast. The kit's model carries that junction but not
+the vertical NPN of the isolated well, whose collector is the NWell ring on vdd.
+
+The isolated wells hardly move the top plate. The narrower switch and dummy raise the full scale at
+tt from 1186.6 to 1186.9 mV (gain error -1.09 % against -1.12 %, dc bench). The hold droop over a
+conversion with the inputs 20 mV from the rails is 0.025 LSB at fast in sampler_stress, against
+0.035 LSB for the first cut's sampler on the same deck, and dac_settling's droop at fast is 0.0126
+LSB against 0.0128 LSB.
+
+**DAC settling read as droop.** The dac_settling deck held both inputs at 0 V, where the open switch
+leaks most at fast, and its 7 ns reading of 0.171 LSB there was mostly droop of the floating plate.
+The inputs now sit at vref/2, and the plate's movement from 20 to 100 ns after each edge is printed
+apart as droop_lsb. The 7 ns reading is 0.018 LSB at tt, 0.013 at slow and 0.020 at fast, and
+droop_lsb is 0.012, 0.008 and 0.013. That droop is nearly the same at -40 C and fell to 0.0013 LSB
+at slow with the comparator taken off the plates (trial run), so it is a slow tail of the
+comparator's input charge rather than switch leakage.
 
 ## Whole-converter benches
 
