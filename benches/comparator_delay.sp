@@ -18,8 +18,9 @@ xdut inp inn clk outp outn vdd 0 comparator
 xcapturep capturep outp vdd 0 sg13g2_buf_1
 xcapturen capturen outn vdd 0 sg13g2_buf_1
 
-* The operating point otherwise leaves the output latch balanced, and its fall later in the run can stall the solver.
-.nodeset v(xdut.state)=0 v(xdut.stateb)={vdd}
+* The output latch is held in a defined state through the operating point; left alone, the solver
+* settles it balanced and its fall early in the run can stall the transient.
+.ic v(xdut.state)=0 v(xdut.stateb)={vdd}
 
 .csparam supply={vdd}
 .csparam start={vref/2}

@@ -34,8 +34,9 @@ vpinn xheld.firstn 0 dc {vdd}
 hsensep sensep 0 vpinp 1
 hsensen sensen 0 vpinn 1
 
-* The operating point otherwise leaves the output latches balanced, and their fall later in the run can stall the solver.
-.nodeset v(xdut.state)=0 v(xdut.stateb)={vdd} v(xheld.state)=0 v(xheld.stateb)={vdd}
+* The output latch is held in a defined state through the operating point; left alone, the solver
+* settles it balanced and its fall early in the run can stall the transient.
+.ic v(xdut.state)=0 v(xdut.stateb)={vdd} v(xheld.state)=0 v(xheld.stateb)={vdd}
 
 .csparam supply={vdd}
 
