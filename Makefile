@@ -7,7 +7,7 @@ CONFIG := signoff/adc.toml
 # LSB of the typical weight run (dc bench at tt, FS 1186.9 mV), for the committed table
 TYPICAL_LSB_MV := 2.3182
 
-.PHONY: all converter check unit rtl regenerate noise-record clean
+.PHONY: all converter check unit rtl regenerate noise-record crossings crossings-run crossings-doc clean
 
 all: check
 
@@ -49,6 +49,31 @@ noise-record:
 	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner tt --samples 0 -j 1 | tee build/noise_tt.txt
 	{ echo "comparator noise at tt, schematic, from make noise-record"; \
 	  grep -o 'noise_mv=[0-9.eE+-]*' build/noise_tt.txt | sed 's/=/ = /'; } > rtl/noise_tt.rec
+
+# block benches once at the corner crossings, outside CI; two ngspice runs at a time
+CROSSINGS := tools/crossings.toml
+CROSSING_CORNERS := ss_wcs_1v32_cold ff_bcs_1v08_hot ss_bcs_1v08_cold ff_wcs_1v32_hot
+CROSSING_BENCHES := startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset
+CROSSING_JOBS ?= 2
+
+crossings: crossings-run
+	$(MAKE) crossings-doc
+
+# signoff exits 1 when a row is missed, so the status is recorded and the loop goes on
+crossings-run:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  command="$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$corner"; \
+	  { echo "commit $$(git rev-parse HEAD)$$(git diff --quiet HEAD -- circuits benches signoff tools || echo ' with local changes')"; \
+	    echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	    echo "command $$command"; \
+	    $$command 2>&1; \
+	    echo "exit status $$?"; } > build/crossings/$$corner.txt; \
+	done
+
+crossings-doc:
+	$(PYTHON) tools/crossings.py --config $(CROSSINGS) --runs build/crossings --doc doc/crossings.md
 
 clean:
 	rm -rf build
