@@ -194,3 +194,19 @@ a run of its metal1 table on a test layout confirmed, so only our script guards 
 tie. The layout rules ask that every part does, so a long N+ strip that starts near a tie and runs
 30 um past it passes the deck and fails our script. The script also counts a P+ active in PWell as a
 tie only where it carries a contact, and measures the Euclidean distance on a 0.1 nm grid.
+
+## Corner crossings
+
+**Top plates leaking through the comparator (open).** The noise devices' gates take the input
+common mode from two rhigh resistors, xmiddlep and xmiddlen, which run from inp and inn to one node.
+They join the two held top plates through about twice one resistor, so the held differential decays
+with a time constant of about 230 ns at ss_wcs_1v32_cold. dac_settling stops on its step-size check
+at every corner and crossing, and injection_steps misses 0.125 LSB at fast and at the bcs crossings.
+With the two resistors opened in a scratch copy, both benches read as before the resize (0.0059 and
+0.0055 LSB). The common mode must come from a path that does not conduct between inp and inn.
+
+**Sampler cascode at high supply and slow MOS (open).** At ss, 1.32 V, -40 C the pulldown cascode
+xcascode_p sees 1.726 V from drain to source on a sampling edge, above the 1.65 V rating, while the
+configuration's corners give at most 1.490 V. Its threshold is highest there, so its source sits
+lowest under a gate at vdd. The cascode's gate bias or its share of the drop needs to follow the
+threshold.
