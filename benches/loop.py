@@ -11,8 +11,8 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 WARM_UP = 2
-# 14 conversions at about 55 s of CPU each keep the bench under 15 minutes on one thread
-CONVERSIONS = 12
+# 10 conversions at about 80 s of CPU each keep the bench under 15 minutes on one thread
+CONVERSIONS = 8
 N_DELAY = 6
 SAMPLE_RATE_HZ = 2e6
 SIGNAL_HZ = 331e3

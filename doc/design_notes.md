@@ -23,18 +23,61 @@ take over earlier, and the gain now stays within about 10 % over the trajectory.
 into pull-downs in deep triode before takeover, so their mismatch was magnified. Latch PMOS of
 2/0.39 um and pull-downs of 0.3/0.39 um brought it to about 3.5 mV.
 
-**Solver stall in one fast mismatch sample.** The operating point left the output latch balanced,
-and its later fall stopped the run with a timestep too small. A `.nodeset` on the latch in each
-bench fixed it. In a related case the first bisection step applied exactly zero input and the
-symmetric nominal latch stayed balanced for a whole evaluation, so the bisection bracket is now off
-centre.
+**Solver stall in mismatch samples.** The operating point left the output latch balanced, and its
+fall early in the run stopped the transient with a timestep too small. The first cut put a
+`.nodeset` on the latch in each bench, which never took: a nodeset is only a first guess, and the
+solver still settled the symmetric latch at state = stateb = 0.60 V (comparator_offset, fast,
+sample 3 of 40), whose fall at 0.45 ns stopped the run in 2 of 40 fast samples. The benches now hold
+the latch with `.ic` through the operating point, and all 40 fast samples run. In a related case
+the first bisection step applied exactly zero input and the symmetric nominal latch stayed balanced
+for a whole evaluation, so the bisection bracket is off centre.
 
-**Noise below its floor (open).** The comparator must be noisy enough to dither the 18 firings, at
-least 1.0 mV. The first cut gives 0.38 to 0.55 mV over the corners. For an integrating first stage
-sigma^2 is about 4kT gamma / (A C), and this cut has a gain A of about 7 with about 10 fF on the
-integrating node. Lowering A raises the second-stage offset and its shift over the trajectory, and
-the node cannot go much below 2 fF, so no sizing of this topology was found that meets noise,
-offset and shift together. The row stays pending with its figure.
+**Noise below its floor.** The estimator needs at least 1.0 mV of comparator noise to dither the 18
+firings. The first cut gave 0.38 to 0.55 mV: for an integrating first stage sigma^2 is about
+4kT gamma / (A C), with a gain A of about 7 on a few fF. Lowering A alone raises the second stage's
+offset at the input, so we added noise that does not come through the gain. The figures below come
+from single-corner runs of the comparator_noise deck (schematic) on candidate netlists, except where
+a signoff run is named.
+
+- A rhigh resistor in series with each gate of the 2 um2 pair gave at most 0.82 mV at slow. Its
+  noise at the gate is bounded by kT/C of the gate node, and the window average passes only 0.6 to
+  0.7 of that when the RC is near the integration time.
+- Shrinking the pair to 0.7/0.7 um (7.9 mV of pair offset) with a 30 um resistor gave 1.04 mV at slow.
+  The resistor's part saturates near 0.85 mV at slow, because a longer resistor adds about 15 aF/kohm
+  to the gate node. Making the resistor 20 to 80 um long moved the figure by under 5 %.
+- Noise devices finish the job. Two NMOS with their gates on the input common mode carry a fixed
+  share of the tail current into the integrating nodes. Their shot noise adds to the pair's while
+  they add no signal, so the gain falls by about a third. With W/L a fifth of the pair's, and 4.2 um2
+  each to keep their own offset near 1 mV, the noise is 1.14 mV at slow, 1.18 at tt and 1.20 at fast
+  (`signoff sim signoff/adc.toml comparator_noise`, schematic). A larger share gave up to 2 mV but
+  pushed the offset past 10 mV at fast.
+- Slow stays under the 1.2 mV aim of the architecture, though above the 1.0 mV floor. A smaller pair
+  or a larger noise share would reach it, and each costs the offset row at fast.
+
+**Offset at fast.** The first-stage gain is lowest at fast (85 C, and about three times the slow bias
+current), so the second stage's offset weighs most there. With the hold devices at 0.3/0.39 um, 16
+seeds at fast gave 13.4 mV. At 0.45/0.39 um they gave 8.4 mV, and the final comparator gives 9.68 mV
+over the 40 fixed samples at fast (8.19 at slow, 8.39 at tt), from `signoff sim signoff/adc.toml
+comparator_offset --samples 40` on the schematic. Larger hold devices sit on the integrating node and
+take the noise at slow under its floor.
+
+**Offset shift at the highest common mode (open).** The signed shift from the start to the highest
+common mode misses its 0.5 mV budget at tt and fast. Three attempts are on record, all schematic:
+
+1. First cut, triode tail, 16 seeds at fast: sigma 0.55 mV (highest) and 0.51 mV (final). Its noise
+   was 2.7 times under the floor.
+2. Biased current-source tail, gate resistors, 0.49 um2 pair, noise devices, 0.45/0.39 um hold
+   devices, 16 seeds at fast: 1.61 and 0.72 mV.
+3. As 2 with a 1.5/0.2 um cascode (its own share of the shift was 0.8 mV at tt) and a higher set
+   threshold, 40 samples: 1.27 and 0.57 mV at fast, 0.62 and 0.34 mV at tt, 0.48 and 0.33 mV at slow.
+
+The cause is headroom at the top of the trajectory. At fast the highest common mode, 0.99 V, lifts
+the common source to about 0.4 to 0.5 V, and the pair nears the edge of saturation as the integrating
+nodes fall to the takeover level. The first-stage gain there is lower than at the start, so the
+second stage's referred offset moves. A quarter less bias current gave 1.17 and 0.56 mV (16 seeds).
+A remedy needs either a second stage whose offset is much smaller, or a takeover level that tracks
+the common mode. The model carries the measured per-trial offsets into the SNDR rows, which will
+show what the shift costs.
 
 ## Sampler
 
@@ -180,7 +223,8 @@ its 0.125 LSB budget. The injection_steps deck measures a worst step error of 0.
 
 **Comparator noise with gain.** The budget asks for 1.2 to 2.0 mV of noise and a first-stage gain of
 at least 6 together. With sigma^2 about 4kT gamma / (A C), that needs under about 1.3 fF on the
-integrating node, which this kit's devices do not give (see the comparator's noise note above).
+integrating node, which this kit's devices do not give. The noise now comes mostly from the gate
+resistors and the noise devices, and the first-stage gain falls below 6 at fast (see the comparator's notes).
 
 ## Kit rules on the layout
 
