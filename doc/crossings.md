@@ -32,7 +32,7 @@ the tables from the last run without simulating again.
 
 The run below is on the schematic. Its commit adds only the configuration and the make target to
 main at e0c4419, so the circuits and benches are those of e0c4419, including the resized comparator
-before its layout. main's later commits up to c162c9f change none of these circuits or benches. Every figure the benches printed is listed, and a failed run is listed with its
+before its layout. The later commits on main, up to c162c9f, change none of these circuits or benches. Every figure the benches printed is listed, and a failed run is listed with its
 message. A range (from to) is a figure that the bench printed more than once. The nominal comparator
 offset is -0.0007 mV at every crossing and the shifts are 0 or -0.006 mV, the resolution of the
 bisection. No row judges them here, because the offset rows are sigmas over 40 mismatch samples.
