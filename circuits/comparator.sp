@@ -24,17 +24,8 @@ xgaten inn gaten vss rhigh w=0.5u l=30u ; matched to xgatep
 xinp drainp gatep common vss sg13_lv_nmos w=0.7u l=0.7u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; 0.49 um2, about 3 fF of gate for the resistor's kT/C, 7.9 mV of offset sigma
 xinn drainn gaten common vss sg13_lv_nmos w=0.7u l=0.7u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; matched to xinp
 
-* noise devices
-* Their gates sit on the input common mode, so they carry a fixed share of the tail current into
-* the integrating nodes with no signal. Their shot noise is the comparator's own dither and they
-* cut the gain by about a third at every point of the trajectory.
-xmiddlep inp middle vss rhigh w=0.5u l=10u ; common mode of the inputs, no DC current
-xmiddlen inn middle vss rhigh w=0.5u l=10u ; matched to xmiddlep
-xnoisep drainp middle common vss sg13_lv_nmos w=1.4u l=3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u ; W/L a fifth of the pair, 4.2 um2 keeps its own offset near 1 mV
-xnoisen drainn middle common vss sg13_lv_nmos w=1.4u l=3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u ; matched to xnoisep
-
-xcasp firstp vdd drainp vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; hides the pair drain from the integrating node, 0.3 um2 for its share of the offset shift
-xcasn firstn vdd drainn vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; matched to xcasp
+xcasp firstp vdd drainp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; hides the pair drain from the integrating node
+xcasn firstn vdd drainn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xcasp
 xresp firstp clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, little charge kick onto a 3 fF node
 xresn firstn clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; matched to xresp
 cgatep gatep vss 0.2f ; 2 um from the resistor to the gate
@@ -48,8 +39,8 @@ xlatchpp latchp latchn top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p 
 xlatchpn latchn latchp top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matched to xlatchpp
 xlatchnp latchp latchn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; regeneration time constant about 30 ps on 14 fF
 xlatchnn latchn latchp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matched to xlatchnp
-xholdp latchp firstp vss vss sg13_lv_nmos w=0.45u l=0.39u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; 0.18 um2, the largest on the integrating node before the noise falls under its floor
-xholdn latchn firstn vss vss sg13_lv_nmos w=0.45u l=0.39u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; matched to xholdp
+xholdp latchp firstp vss vss sg13_lv_nmos w=0.3u l=0.39u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; 0.12 um2, larger ones on the integrating node take the noise under its floor at slow
+xholdn latchn firstn vss vss sg13_lv_nmos w=0.3u l=0.39u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matched to xholdp
 
 * latch output inverters
 xsetn setb latchp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; equal loads on both latch outputs whatever the held state

@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before any circuit existed, by reviewers who saw only the
 specification and the architecture and worked concrete failing cases through it. A second reading
-of both added cases 1 to 5 below. This table keeps each serious finding, what was changed,
+of both added cases 1 to 5 below. After the first whole converter landed, a review of its netlists,
+benches and logs found C1 to C12, and a review of the revised architecture found R1 to R5. This table keeps each serious finding, what was changed,
 and the test or run that now covers it. A finding marked *not covered yet* has no test in this
 tree, and the reason is given.
 
@@ -116,9 +117,13 @@ Second reading
      - serious
      - The conversion from .noise to sigma was undefined. A held bias point read as output noise
        over DC gain gives half the true rms, and a factor of 2 passes every row.
-     - sigma squared is the white input-referred density from .noise divided by 2T, with T the
-       integration time measured in a transient at the same corner and common mode.
-     - comparator_noise and its post script, with tests that include a resistor of known noise.
+     - The .noise spectrum of the pinned first stage, referred to the input by its low-frequency
+       gain, is averaged over a boxcar of the integration time T measured in a transient at the same
+       corner and common mode (a white density S gives S / 2T). The gate resistors filter their own
+       noise, so the spectrum is not white.
+     - comparator_noise and benches/noise_sigma.py, whose tests hold a white and a one-pole spectrum
+       to their closed forms, catch a factor of 2 in T or S, and run a resistor into a capacitor in
+       ngspice.
    * - 3
      - serious
      - A full-scale step moves every group together and only charges the top-plate parasitic, so
@@ -141,3 +146,152 @@ Second reading
      - A klayout.db script for the comparator core and a configuration of kind analog that
        repeats its rows on the extracted netlist.
      - *Not covered yet*: nothing is drawn. The rows are listed as pending.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - All four dc inputs landed in even codes, so every count was 0 and est was 0 at tt and fast.
+       A sequencer that never counts a one passed both dc rows.
+     - Two inputs in odd codes (zero_minus, msb_minus, 18 ones) and two in even. Counts are judged
+       against the comparator's trip point at the final common mode, found on the same netlist in
+       the same run. The analog error read from the top plates is printed.
+     - dc bench: dc_count, and our rows dc_odd_codes and dc_injection (at least one non-zero
+       injection at every corner). Figures trip_mv and ideal_dac_residue_error_lsb.
+   * - C2
+     - serious
+     - The injection was measured on plus and minus one quarter step only, against the decoded
+       code. A wrong tap or swapped injp and injn passed.
+     - A deck steps every code from -4 to +4 from its start state. The loop bench checks each
+       injected code against the estimate N conversions earlier, sign included.
+     - injection_steps at every corner (our row injection_steps), and loop (our row injection_tap
+       at tt), with unit tests that plant a wrong tap and swapped sides into a golden log.
+   * - C3
+     - serious
+     - sample stayed high through reset, so the boot capacitors never charged, and the startup
+       bench measured the supply ramp.
+     - The sequencer holds sample low in reset and parks its counter in the last cycle, so the
+       first edge after release starts a full track phase. The startup deck counts from power-up,
+       with the clock held as in reset, and measures the drive against the instantaneous supply.
+       One run has the input near vref at fast.
+     - startup at every corner (row startup).
+   * - C4
+     - serious
+     - At fast the delay node swung from -0.52 to +1.91 V, and the pull-down cascode saw 1.98 V
+       across it while conducting.
+     - The switch, follow, hold and cascode devices sit in isolated p-wells, and the delay stage is
+       loaded instead of long.
+     - sampler_stress at every corner: our rows sampler_terminal_voltage (at most 1.65 V, the
+       rating of the thin-oxide devices) and track_time_constant.
+   * - C5
+     - minor
+     - dac_settling held the inputs at 0 V, where the open switch leaks most, and read droop as
+       settling.
+     - Inputs at vref/2, droop printed apart.
+     - dac_settling (error_lsb, droop_lsb), rows dac_settling and dac_settling_corners.
+   * - C6
+     - serious
+     - hold_ns was the length of the window, two measures failed in every run, and the latch's
+       .nodeset did not take.
+     - A third evaluation 100 mV on the other side of the trip point follows, and hold_ns runs to
+       the output's real turn. The dead measures are gone. The benches hold the latch with .ic
+       through the operating point, which takes where the nodeset did not.
+     - comparator_delay (our row capture_hold), and the 40-sample offset run at fast, which now
+       completes every sample.
+   * - C7
+     - minor
+     - The committed typical table could go stale against the table the typical run builds.
+     - The dc bench compares them.
+     - dc at tt: figure table_differences, our row committed_table.
+   * - C8
+     - minor
+     - test_first_edge_from_log built its times with the code's own formula.
+     - A golden log from an Icarus run of the sequencer, with the true start of cycle 0 from the
+       testbench's clock.
+     - tests/test_measure.py on tests/cases/sequencer_run, regenerated and compared by make check.
+   * - C9
+     - serious
+     - Comparator noise was 2.7 times under its floor (0.376 mV at slow), because the gain and the
+       integrating node were too large for the pair's own noise.
+     - rhigh resistors in series with the gates, a 0.49 um2 pair, noise devices on the input common
+       mode and a biased current-source tail. The bench averages the spectrum over the window
+       (second reading, case 2).
+     - comparator_noise at every corner: 1.14, 1.18 and 1.20 mV at slow, tt and fast on the
+       schematic. The extracted figure is in the comparator's own configuration once the layout is
+       in (see C12).
+   * - C10
+     - serious
+     - offset_shift took the sigma of a range, which is never negative, and ran at 27 C only.
+     - Two signed shifts (highest less start, final less start), the sigma of each, at every
+       corner. The offset is also judged at slow and fast over the same 40 seeds.
+     - comparator_offset: our rows offset_shift_highest, offset_shift_final and
+       comparator_offset_corners. The highest shift misses at tt and fast after three recorded
+       attempts and stands in signoff/pending with its figures. The model part is *not covered
+       yet*, because the model is not built.
+   * - C11
+     - serious
+     - The table's end counts, half a count in, bias the estimate, and the best bound depends on
+       sigma.
+     - The model chooses the bound by an in-loop figure, pinned by a test.
+     - *Not covered yet*: the model is not built (listed as pending).
+   * - C12
+     - serious
+     - 0.1 fF between firstp and firstn is about 1 mV of offset, latch PMOS mismatch is divided
+       only by the gain, and benches probe inner nets by name.
+     - A cross-quad pair with dummies, mirrored integrating and latch nodes, labels on probed nets,
+       and an extraction check of the matched nets.
+     - LAYOUT_PLACEHOLDER
+
+Review of the revised architecture
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A gate resistor alone cannot reach the floor with the 2 um2 pair (0.71 mV at slow in total).
+     - A smaller pair, the resistor's RC near the integration time, and noise devices for the rest,
+       measured with noise and offset together.
+     - comparator_noise and comparator_offset at every corner.
+   * - R2
+     - serious
+     - A triode tail lets the pair's current follow the common-mode step, and nominal trip points
+       show no shift.
+     - A biased current-source tail, and signed shifts per mismatch seed.
+     - comparator_offset, signed shifts at every corner. The tail holds at slow (0.48 mV); at tt
+       and fast the pair's headroom at the highest common mode still moves the gain (see C10). The
+       model part is *not covered yet*.
+   * - R3
+     - serious
+     - An ABBA pair cannot be mirrored, so firstp and firstn differ by 0.4 to 0.6 fF.
+     - A cross-quad pair; the extraction check holds firstp and firstn within 20 aF; dc counts are
+       judged against the trip point at the final common mode.
+     - R3_PLACEHOLDER
+   * - R4
+     - serious
+     - Least rms error of one count picks the worse end bound.
+     - The bound is chosen by an in-loop figure and pinned by a test.
+     - *Not covered yet*: the model is not built.
+   * - R5
+     - minor
+     - The timing row read as if the estimate took 17 firings.
+     - The row says the 18th firing is counted at the last edge of cycle 29 and pushed at edge 0.
+     - dc with odd-code inputs (18 ones counted). The assertion that N = 6 delays by exactly six
+       conversions needs the sequencer bench and is *not covered yet*.

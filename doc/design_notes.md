@@ -42,42 +42,49 @@ a signoff run is named.
 - A rhigh resistor in series with each gate of the 2 um2 pair gave at most 0.82 mV at slow. Its
   noise at the gate is bounded by kT/C of the gate node, and the window average passes only 0.6 to
   0.7 of that when the RC is near the integration time.
-- Shrinking the pair to 0.7/0.7 um (7.9 mV of pair offset) with a 30 um resistor gave 1.04 mV at slow.
-  The resistor's part saturates near 0.85 mV at slow, because a longer resistor adds about 15 aF/kohm
-  to the gate node. Making the resistor 20 to 80 um long moved the figure by under 5 %.
-- Noise devices finish the job. Two NMOS with their gates on the input common mode carry a fixed
-  share of the tail current into the integrating nodes. Their shot noise adds to the pair's while
-  they add no signal, so the gain falls by about a third. With W/L a fifth of the pair's, and 4.2 um2
-  each to keep their own offset near 1 mV, the noise is 1.14 mV at slow, 1.18 at tt and 1.20 at fast
-  (`signoff sim signoff/adc.toml comparator_noise`, schematic). A larger share gave up to 2 mV but
-  pushed the offset past 10 mV at fast.
-- Slow stays under the 1.2 mV aim of the architecture, though above the 1.0 mV floor. A smaller pair
-  or a larger noise share would reach it, and each costs the offset row at fast.
+- Shrinking the pair to 0.7/0.7 um (7.9 mV of pair offset) with a 30 um resistor and a biased tail
+  gives 1.03 mV at slow, 1.17 at tt and 1.30 at fast (`signoff sim signoff/adc.toml
+  comparator_noise`, schematic). This is the circuit as built. The resistor's part saturates near
+  0.85 mV at slow, because a longer resistor adds about 15 aF/kohm to the gate node, and making it
+  20 to 80 um long moved the figure by under 5 %.
+- Slow sits 3 % above the 1.0 mV floor and under the architecture's 1.2 mV aim. A smaller pair costs
+  the offset row, and a gain cut through the second stage (wider xtop, larger hold devices) gave no
+  more than 1.02 mV at slow while the offset at fast grew past 13 mV (16 seeds).
+
+**Noise devices that joined the top plates.** Two NMOS with their gates on the input common mode
+carried a fixed share of the tail into the integrating nodes and added their shot noise: 1.14, 1.18
+and 1.20 mV at slow, tt and fast, with 8.6 to 10.8 mV of offset (16 seeds). The common mode came from
+two rhigh resistors between inp and inn, and those resistors joined the two held top plates. The dc
+bench at tt then read 470 for an input of -0.625 LSB, and dac_settling stopped at every corner and
+crossing, because the held difference decayed with a time constant of about 230 ns. We removed the
+devices. Noise devices with a fixed bias current (their own current source, or a replica that sets
+their gate from the common source) gave 13 to 20 mV of offset at the same noise, because their share
+of the current, and so the gain, no longer tracks the pair's as the common mode moves.
 
 **Offset at fast.** The first-stage gain is lowest at fast (85 C, and about three times the slow bias
 current), so the second stage's offset weighs most there. With the hold devices at 0.3/0.39 um, 16
-seeds at fast gave 13.4 mV. At 0.45/0.39 um they gave 8.4 mV, and the final comparator gives 9.68 mV
-over the 40 fixed samples at fast (8.19 at slow, 8.39 at tt), from `signoff sim signoff/adc.toml
-comparator_offset --samples 40` on the schematic. Larger hold devices sit on the integrating node and
-take the noise at slow under its floor.
+seeds gave 8.3 mV at tt and 13.2 mV at fast. Hold devices of 0.45/0.39 um brought fast to 8.4 mV, and
+took the noise at slow to 0.99 mV. We kept the noise, and the fast offset stands in the pending list.
 
-**Offset shift at the highest common mode (open).** The signed shift from the start to the highest
-common mode misses its 0.5 mV budget at tt and fast. Three attempts are on record, all schematic:
+**Offset shift over the trajectory (open).** The signed shifts miss their 0.5 mV budget. Three
+attempts are on record, all schematic:
 
-1. First cut, triode tail, 16 seeds at fast: sigma 0.55 mV (highest) and 0.51 mV (final). Its noise
-   was 2.7 times under the floor.
+1. First cut, triode tail, 16 seeds at fast: sigma 0.55 mV (highest less start) and 0.51 mV (final
+   less start). Its noise was 2.7 times under the floor.
 2. Biased current-source tail, gate resistors, 0.49 um2 pair, noise devices, 0.45/0.39 um hold
-   devices, 16 seeds at fast: 1.61 and 0.72 mV.
-3. As 2 with a 1.5/0.2 um cascode (its own share of the shift was 0.8 mV at tt) and a higher set
-   threshold, 40 samples: 1.27 and 0.57 mV at fast, 0.62 and 0.34 mV at tt, 0.48 and 0.33 mV at slow.
+   devices and a 1.5/0.2 um cascode, 40 samples: 1.27 and 0.57 mV at fast, 0.62 and 0.34 mV at tt, 0.48
+   and 0.33 mV at slow. The cascode's share of the shift had been 0.8 mV at tt. This circuit joined the
+   top plates (see above) and was dropped.
+3. The circuit as built, 16 seeds: 0.76 and 0.51 mV at tt, 1.04 and 0.63 mV at fast, 0.78 and 0.61 mV
+   at slow. The CI run's 40 samples are in the pending list.
 
-The cause is headroom at the top of the trajectory. At fast the highest common mode, 0.99 V, lifts
-the common source to about 0.4 to 0.5 V, and the pair nears the edge of saturation as the integrating
-nodes fall to the takeover level. The first-stage gain there is lower than at the start, so the
-second stage's referred offset moves. A quarter less bias current gave 1.17 and 0.56 mV (16 seeds).
-A remedy needs either a second stage whose offset is much smaller, or a takeover level that tracks
-the common mode. The model carries the measured per-trial offsets into the SNDR rows, which will
-show what the shift costs.
+The cause is headroom at both ends of the trajectory. At slow the start common mode, 0.54 V, leaves
+the tail's current source about 50 mV, so the pair's current there is lower than at the top. At fast
+the highest common mode, 0.99 V, lifts the common source to about 0.4 to 0.5 V, and the pair nears the
+edge of saturation as the integrating nodes fall to the takeover level. Either way the first-stage
+gain changes along the trajectory and the second stage's referred offset moves. A remedy needs a
+second stage whose offset is much smaller, or a tail and takeover level that track the common mode.
+The model will carry the measured per-trial offsets into the SNDR rows and show what the shift costs.
 
 ## Sampler
 
@@ -224,7 +231,7 @@ its 0.125 LSB budget. The injection_steps deck measures a worst step error of 0.
 **Comparator noise with gain.** The budget asks for 1.2 to 2.0 mV of noise and a first-stage gain of
 at least 6 together. With sigma^2 about 4kT gamma / (A C), that needs under about 1.3 fF on the
 integrating node, which this kit's devices do not give. The noise now comes mostly from the gate
-resistors and the noise devices, and the first-stage gain falls below 6 at fast (see the comparator's notes).
+resistors, and the first-stage gain falls below 6 at fast (see the comparator's notes).
 
 ## Kit rules on the layout
 
