@@ -248,13 +248,13 @@ tie only where it carries a contact, and measures the Euclidean distance on a 0.
 
 ## Corner crossings
 
-**Top plates leaking through the comparator (open).** The noise devices' gates take the input
-common mode from two rhigh resistors, xmiddlep and xmiddlen, which run from inp and inn to one node.
-They join the two held top plates through about twice one resistor, so the held differential decays
-with a time constant of about 230 ns at ss_wcs_1v32_cold. dac_settling stops on its step-size check
-at every corner and crossing, and injection_steps misses 0.125 LSB at fast and at the bcs crossings.
-With the two resistors opened in a scratch copy, both benches read as before the resize (0.0059 and
-0.0055 LSB). The common mode must come from a path that does not conduct between inp and inn.
+**Top plates leaking through the comparator.** The noise devices' gates took the input common mode
+from two rhigh resistors, xmiddlep and xmiddlen, which ran from inp and inn to one node. They joined
+the two held top plates through about twice one resistor, so the held differential decayed with a
+time constant of about 230 ns at ss_wcs_1v32_cold. dac_settling stopped on its step-size check at
+every corner and crossing, and injection_steps missed 0.125 LSB at fast and at the bcs crossings.
+With the two resistors opened in a scratch copy, both benches read as before (0.0059 and 0.0055 LSB).
+The noise devices and their resistors are gone from the comparator (see the comparator's notes).
 
 **Sampler cascode at high supply and slow MOS (open).** At ss, 1.32 V, -40 C the pulldown cascode
 xcascode_p sees 1.726 V from drain to source on a sampling edge, above the 1.65 V rating, while the
