@@ -10,9 +10,9 @@ import converter  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-WARM_UP = 2
-# 10 conversions at about 80 s of CPU each keep the bench under 15 minutes on one thread
-CONVERSIONS = 8
+WARM_UP = 1
+# 7 conversions at about 106 s of CPU each keep the bench under 15 minutes on one thread
+CONVERSIONS = 6
 N_DELAY = 6
 SAMPLE_RATE_HZ = 2e6
 SIGNAL_HZ = 331e3

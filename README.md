@@ -82,7 +82,7 @@ From a fresh clone:
 
 | Command | What it does |
 | --- | --- |
-| `make converter` | the converter at typical: the dc bench (weight run, four DC inputs through the sequencer) and the loop bench (noise run, table, 10 conversions of a sine with injection), printing their figures |
+| `make converter` | the converter at typical: the dc bench (weight run, four DC inputs through the sequencer) and the loop bench (noise run, table, 7 conversions of a sine with injection), printing their figures |
 | `make check` | the tests of the scripts and the residue table tool, a compile of the sequencer in Icarus and Yosys, and a check that generated files equal their generators' output |
 | `make crossings` | the block benches once at four corner crossings, outside CI, with the figures written into doc/crossings.md |
 | `bash .ci/run` | installs what is missing, runs `make check`, runs `signoff run` on every configuration in signoff/ with each bench's run time, and prints signoff/pending |

@@ -178,8 +178,10 @@ inverter serves. A 2 ns step limit and inverters brought a conversion to about 5
 reltol 1e-3, which halved the time again and kept the top-plate differential within 0.002 LSB of a
 1e-4 run. It was dropped because the comparator then decided a residue of +0.13 mV as negative and
 the dc bench counted two count errors, which a 1e-4 run of the same input did not. The benches keep
-the configuration's reltol 1e-4, and the loop bench runs 2 warm-up and 12 measured conversions, so
-it stays under 15 minutes on one thread.
+the configuration's reltol 1e-4. The repaired sampler (isolated wells) and the comparator's rhigh
+resistors raised a conversion to about 106 s of CPU (dc at tt, schematic), and a loop run of 14
+conversions took 1122 s. The loop bench now runs 1 warm-up and 6 measured conversions to stay under 15
+minutes on one thread, so its tap check sees one conversion six after another.
 
 **Every dc input in an even code.** The first cut's four DC inputs all landed in even codes, so
 all 36 conversions counted no ones and every estimate was 0. A sequencer that never counts a one, or
