@@ -223,10 +223,10 @@ Review of the first cut
      - serious
      - Comparator noise was 2.7 times under its floor (0.376 mV at slow), because the gain and the
        integrating node were too large for the pair's own noise.
-     - rhigh resistors in series with the gates, a 0.49 um2 pair, noise devices on the input common
-       mode and a biased current-source tail. The bench averages the spectrum over the window
-       (second reading, case 2).
-     - comparator_noise at every corner: 1.14, 1.18 and 1.20 mV at slow, tt and fast on the
+     - rhigh resistors in series with the gates, whose RC is near the integration time, a 0.49 um2
+       pair and a biased current-source tail. The bench averages the spectrum over the window (second
+       reading, case 2).
+     - comparator_noise at every corner: 1.03, 1.17 and 1.30 mV at slow, tt and fast on the
        schematic. The extracted figure is in the comparator's own configuration once the layout is
        in (see C12).
    * - C10
@@ -235,8 +235,8 @@ Review of the first cut
      - Two signed shifts (highest less start, final less start), the sigma of each, at every
        corner. The offset is also judged at slow and fast over the same 40 seeds.
      - comparator_offset: our rows offset_shift_highest, offset_shift_final and
-       comparator_offset_corners. The highest shift misses at tt and fast after three recorded
-       attempts and stands in signoff/pending with its figures. The model part is *not covered
+       comparator_offset_corners. The shifts, and the offset at fast, miss
+       after three recorded attempts and stand in signoff/pending with their figures. The model part is *not covered
        yet*, because the model is not built.
    * - C11
      - serious
@@ -267,16 +267,18 @@ Review of the revised architecture
    * - R1
      - serious
      - A gate resistor alone cannot reach the floor with the 2 um2 pair (0.71 mV at slow in total).
-     - A smaller pair, the resistor's RC near the integration time, and noise devices for the rest,
-       measured with noise and offset together.
+     - A smaller pair and the resistor's RC near the integration time, measured with noise and
+       offset together. Noise devices that would have reached the 1.2 mV aim at slow joined the top
+       plates through their common-mode resistors and were dropped (design notes).
      - comparator_noise and comparator_offset at every corner.
    * - R2
      - serious
      - A triode tail lets the pair's current follow the common-mode step, and nominal trip points
        show no shift.
      - A biased current-source tail, and signed shifts per mismatch seed.
-     - comparator_offset, signed shifts at every corner. The tail holds at slow (0.48 mV); at tt
-       and fast the pair's headroom at the highest common mode still moves the gain (see C10). The
+     - comparator_offset, signed shifts at every corner. The tail runs out of headroom at the start
+       common mode at slow, and the pair at the highest common mode at fast, so the gain still moves
+       along the trajectory (see C10). The
        model part is *not covered yet*.
    * - R3
      - serious
