@@ -65,18 +65,27 @@ xstart_p pass_gate_p sample_buf boot_bottom_p vss sg13_lv_nmos w=0.5u l=0.13u ng
 xhold_p pass_gate_p gate_p boot_bottom_p boot_bottom_p sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * gate pulldown
-* The cascode sits in its own isolated p-well on its source, so its drain junction sees no
-* more than its drain-source voltage. It is 4 um wide so that it carries the pulldown current
-* with its source still near vdd - Vth, and the drop across it stays near 1.5 V while the
-* gate falls from vin + vdd. The 0.26 um discharge device sets that current.
-xcascode_p gate_p vdd discharge_p discharge_p sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xdischarge_p discharge_p sample_bar vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Two cascodes share the fall from vin + vdd, each in its own isolated p-well on its source,
+* so its drain junction sees no more than its drain-source voltage. The upper one is gated
+* from the boot capacitor's top plate, which stays near the gate until the gate is down, so
+* it drops little, and the lower one, gated from vdd, drops about vin whatever the thresholds.
+* A single cascode gated from vdd took the whole gate less vdd - Vgs, 1.73 V at ss, 1.32 V,
+* -40 C.
+* upper: 8 um, so the gate falls as fast near vss, where its own gate starts only vdd up
+xcascode_upper_p gate_p boot_top_p pulldown_p pulldown_p sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* lower: 4 um, drain-source at most about vin
+xcascode_p pulldown_p vdd discharge_p discharge_p sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* minimum length, the stack no longer needs its current held back
+xdischarge_p discharge_p sample_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * well, plate and wire estimates
-* isolated wells with their NWell ring on vdd, sized for the devices, taps and nBuLay enclosure
+* isolated wells sized for the devices, taps and nBuLay enclosure
+* The upper cascode's well rises to about 2 V in track, above vdd, so its NWell ring goes on
+* boot_top_p, which stays above it. The ring loads the boot capacitor and costs some lift.
 cwell_p boot_top_p vss 5f
 xwell_p boot_bottom_p vdd vss isolbox w=10u l=6u
 xcascode_well_p discharge_p vdd vss isolbox w=7u l=6u
+xupper_well_p pulldown_p boot_top_p vss isolbox w=8u l=6u
 cwire_gate_p gate_p vss 1f
 cwire_bottom_p boot_bottom_p vss 3f
 
@@ -91,11 +100,13 @@ xground_n boot_bottom_n sample_late_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 a
 xrelease_n pass_gate_n sample_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xstart_n pass_gate_n sample_buf boot_bottom_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xhold_n pass_gate_n gate_n boot_bottom_n boot_bottom_n sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcascode_n gate_n vdd discharge_n discharge_n sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xdischarge_n discharge_n sample_bar vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcascode_upper_n gate_n boot_top_n pulldown_n pulldown_n sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xcascode_n pulldown_n vdd discharge_n discharge_n sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xdischarge_n discharge_n sample_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 cwell_n boot_top_n vss 5f
 xwell_n boot_bottom_n vdd vss isolbox w=10u l=6u
 xcascode_well_n discharge_n vdd vss isolbox w=7u l=6u
+xupper_well_n pulldown_n boot_top_n vss isolbox w=8u l=6u
 cwire_gate_n gate_n vss 1f
 cwire_bottom_n boot_bottom_n vss 3f
 
