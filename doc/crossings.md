@@ -30,12 +30,14 @@ the tables from the last run without simulating again.
 
 ## Results
 
-The run below is on the schematic. Its commit adds only the configuration and the make target to
-main at e0c4419, so the circuits and benches are those of e0c4419, including the resized comparator
-before its layout. The later commits on main, up to c162c9f, change none of these circuits or benches. Every figure the benches printed is listed, and a failed run is listed with its
-message. A range (from to) is a figure that the bench printed more than once. The nominal comparator
-offset is -0.0007 mV at every crossing and the shifts are 0 or -0.006 mV, the resolution of the
-bisection. No row judges them here, because the offset rows are sigmas over 40 mismatch samples.
+The run below is on the schematic, at 93a6af7. That commit is main at 8059e86 with the sampler's
+gate pulldown split between two cascodes (Mended cases, below), so the comparator is still the
+resized one before its layout, with its common-mode resistors. The first run, at 6552155 with the
+single cascode, gave the same comparator figures, and injection_steps errors within 0.0001 LSB of
+these. Every figure the benches printed is listed, and a failed run is listed with its message. A
+range (from to) is a figure that the bench printed more than once. The nominal comparator offset is
+-0.0007 mV at every crossing and the shifts are 0 or -0.006 mV, the resolution of the bisection. No
+row judges them here, because the offset rows are sigmas over 40 mismatch samples.
 
 <!-- begin: written by make crossings (tools/crossings.py) -->
 
@@ -43,12 +45,12 @@ bisection. No row judges them here, because the offset rows are sigmas over 40 m
 
 | Crossing | MOS | Resistors and capacitors | vdd and vref | Temperature | Started | Exit status |
 |---|---|---|---|---|---|---|
-| ss_wcs_1v32_cold | ss | wcs and wcs | 1.32 V and 1.32 V | -40 C | 2026-12-24 15:48 UTC | 1 |
-| ff_bcs_1v08_hot | ff | bcs and bcs | 1.08 V and 1.08 V | 85 C | 2026-12-24 15:50 UTC | 1 |
-| ss_bcs_1v08_cold | ss | bcs and bcs | 1.08 V and 1.08 V | -40 C | 2026-12-24 15:53 UTC | 1 |
-| ff_wcs_1v32_hot | ff | wcs and wcs | 1.32 V and 1.32 V | 85 C | 2026-12-24 15:55 UTC | 1 |
+| ss_wcs_1v32_cold | ss | wcs and wcs | 1.32 V and 1.32 V | -40 C | 2026-12-24 16:49 UTC | 1 |
+| ff_bcs_1v08_hot | ff | bcs and bcs | 1.08 V and 1.08 V | 85 C | 2026-12-24 16:51 UTC | 1 |
+| ss_bcs_1v08_cold | ss | bcs and bcs | 1.08 V and 1.08 V | -40 C | 2026-12-24 16:53 UTC | 1 |
+| ff_wcs_1v32_hot | ff | wcs and wcs | 1.32 V and 1.32 V | 85 C | 2026-12-24 16:56 UTC | 1 |
 
-Commits: 655215503da50a65721ef6d8e458e95e065e11ac.
+Commits: 93a6af72b27810473876dde4c8e139fda842b44c.
 
 Views: Schematic of sg13g2_inv_1, sampler, sg13g2_inv_16, sg13g2_buf_1, dac_drivers and 2 more.
 
@@ -71,9 +73,9 @@ signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_s
 | dac_settling | dac_settling.error_lsb | at most 0.5 | **not measured** | **not measured** | **not measured** | **not measured** |
 | capture_hold | comparator_delay.hold_ns | at least 0.5 | 9.4702 ns, met | 9.6326 ns, met | 9.701 ns, met | 9.5725 ns, met |
 | dac_settling_corners | dac_settling.error_lsb | at most 0.5 | **not measured** | **not measured** | **not measured** | **not measured** |
-| injection_steps | injection_steps.error_lsb | at most 0.125 | 0.083082 LSB, met | **0.17044 LSB, missed** | **0.13656 LSB, missed** | 0.10627 LSB, met |
-| sampler_terminal_voltage | sampler_stress.sampler_terminal_v | at most 1.65 | **1.7262 V, missed** | 1.258 V, met | 1.4589 V, met | 1.5305 V, met |
-| track_time_constant | sampler_stress.track_tau_ns | at most 3 | 1.4705 ns, met | 1.8145 ns, met | 1.973 ns, met | 1.6438 ns, met |
+| injection_steps | injection_steps.error_lsb | at most 0.125 | 0.083119 LSB, met | **0.17048 LSB, missed** | **0.13657 LSB, missed** | 0.10627 LSB, met |
+| sampler_terminal_voltage | sampler_stress.sampler_terminal_v | at most 1.65 | 1.528 V, met | 1.1937 V, met | 1.2089 V, met | 1.4939 V, met |
+| track_time_constant | sampler_stress.track_tau_ns | at most 3 | 1.5361 ns, met | 1.9139 ns, met | 2.1567 ns, met | 1.6911 ns, met |
 
 Rows over mismatch samples, left out by --samples 0: decision_time_mismatch, comparator_offset, offset_shift_highest, offset_shift_final, comparator_offset_corners.
 
@@ -85,10 +87,10 @@ Rows over mismatch samples, left out by --samples 0: decision_time_mismatch, com
 |---|---|---|---|---|
 | powered | 5e-07 | 5e-07 | 5e-07 | 5e-07 |
 | track_end | 9.7536e-07 to 3.4754e-06 | 9.7536e-07 to 3.4754e-06 | 9.7539e-07 to 3.4754e-06 | 9.7534e-07 to 3.4753e-06 |
-| gate_p | 2.3726 to 2.4245 | 1.8777 to 1.917 | 1.9145 to 1.9541 | 2.3403 to 2.3917 |
-| gate_n | 1.1421 to 1.1999 | 0.89914 to 0.94338 | 0.92328 to 0.96874 | 1.1227 to 1.1786 |
+| gate_p | 2.3278 to 2.3808 | 1.832 to 1.8728 | 1.8708 to 1.9118 | 2.2935 to 2.3463 |
+| gate_n | 1.1608 to 1.218 | 0.91877 to 0.96363 | 0.94333 to 0.9886 | 1.1401 to 1.1967 |
 | input_p | 1.3 | 1.06 | 1.06 | 1.3 |
-| input_n | 0.019999 to 0.020001 | 0.020001 to 0.020005 | 0.019999 to 0.020001 | 0.020002 to 0.020007 |
+| input_n | 0.019999 to 0.020002 | 0.02 to 0.020003 | 0.019999 to 0.020001 | 0.02 to 0.020004 |
 | supply | 1.2868 to 1.32 | 1.0528 to 1.08 | 1.0529 to 1.08 | 1.2868 to 1.32 |
 | boost_cycles | 0 | 0 | 0 | 0 |
 
@@ -96,18 +98,18 @@ Rows over mismatch samples, left out by --samples 0: decision_time_mismatch, com
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| far | 1.0387e-07 to 2.104e-06 | 1.0443e-07 to 2.1048e-06 | 1.0493e-07 to 2.1055e-06 | 1.0406e-07 to 2.1043e-06 |
-| near | 1.0725e-07 to 2.1075e-06 | 1.086e-07 to 2.1092e-06 | 1.0946e-07 to 2.1103e-06 | 1.0784e-07 to 2.1081e-06 |
-| drop | 0.026436 to 0.05249 | 0.023006 to 0.045837 | 0.023254 to 0.046156 | 0.026934 to 0.053742 |
-| source_drop | 0.0055739 to 0.011543 | 0.0029885 to 0.0062529 | 0.0026987 to 0.0058358 | 0.0049997 to 0.010257 |
-| held_begin | -0.31218 to 0.31218 | -0.25225 to 0.25225 | -0.25225 to 0.25225 | -0.31217 to 0.31217 |
-| held_end | -0.31218 to 0.31218 | -0.25225 to 0.25225 | -0.25225 to 0.25225 | -0.31217 to 0.31217 |
-| track_tau_p_ns | 1.4685 | 1.8114 | 1.9667 | 1.6422 |
-| track_tau_n_ns | 1.4705 | 1.8145 | 1.973 | 1.6438 |
-| track_tau_ns | 1.4705 | 1.8145 | 1.973 | 1.6438 |
-| switch_ohm | 237.14 | 384.91 | 430.86 | 269.35 |
-| hold_droop_lsb | 7.7576e-05 | 0.024557 | 9.4815e-05 | 0.020092 |
-| sampler_terminal_v | 1.7262 | 1.258 | 1.4589 | 1.5305 |
+| far | 1.0402e-07 to 2.1043e-06 | 1.0465e-07 to 2.1052e-06 | 1.0527e-07 to 2.1062e-06 | 1.0418e-07 to 2.1045e-06 |
+| near | 1.0755e-07 to 2.108e-06 | 1.0905e-07 to 2.1099e-06 | 1.1023e-07 to 2.1118e-06 | 1.0807e-07 to 2.1085e-06 |
+| drop | 0.026796 to 0.053055 | 0.023244 to 0.046176 | 0.02364 to 0.046768 | 0.02718 to 0.054028 |
+| source_drop | 0.0051953 to 0.011057 | 0.0027394 to 0.005935 | 0.0023329 to 0.0053454 | 0.0047857 to 0.0099768 |
+| held_begin | -0.31222 to 0.31222 | -0.2523 to 0.2523 | -0.2523 to 0.2523 | -0.31222 to 0.31222 |
+| held_end | -0.31222 to 0.31222 | -0.2523 to 0.2523 | -0.2523 to 0.2523 | -0.31222 to 0.31222 |
+| track_tau_p_ns | 1.5339 | 1.9108 | 2.1501 | 1.6897 |
+| track_tau_n_ns | 1.5361 | 1.9139 | 2.1567 | 1.6911 |
+| track_tau_ns | 1.5361 | 1.9139 | 2.1567 | 1.6911 |
+| switch_ohm | 257.89 | 424.31 | 506.65 | 283.98 |
+| hold_droop_lsb | 7.7576e-05 | 0.024557 | 4.7407e-05 | 0.020131 |
+| sampler_terminal_v | 1.528 | 1.1937 | 1.2089 | 1.4939 |
 
 #### dac_settling
 
@@ -119,7 +121,7 @@ At ss_wcs_1v32_cold the run failed: ngspice: error: step sizes 387.55 and 240.24
 
 At ff_bcs_1v08_hot the run failed: ngspice: error: step sizes 215.36 and 163.257 LSB are off; see build/crossings/ff_bcs_1v08_hot/spec/dac_settling/ff_bcs_1v08_hot/run.log
 
-At ss_bcs_1v08_cold the run failed: ngspice: error: step sizes 275.605 and 197.147 LSB are off; see build/crossings/ss_bcs_1v08_cold/spec/dac_settling/ss_bcs_1v08_cold/run.log
+At ss_bcs_1v08_cold the run failed: ngspice: error: step sizes 275.604 and 197.145 LSB are off; see build/crossings/ss_bcs_1v08_cold/spec/dac_settling/ss_bcs_1v08_cold/run.log
 
 At ff_wcs_1v32_hot the run failed: ngspice: error: step sizes 348.202 and 228.306 LSB are off; see build/crossings/ff_wcs_1v32_hot/spec/dac_settling/ff_wcs_1v32_hot/run.log
 
@@ -127,14 +129,14 @@ At ff_wcs_1v32_hot the run failed: ngspice: error: step sizes 348.202 and 228.30
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| before_p | 0.65929 to 1.3118 | 0.53918 to 1.072 | 0.53811 to 1.0706 | 0.65919 to 1.3119 |
-| before_n | 0.6594 to 1.3116 | 0.5393 to 1.0717 | 0.53822 to 1.0704 | 0.65931 to 1.3117 |
-| after_p | 0.65711 to 1.3118 | 0.53774 to 1.072 | 0.53656 to 1.0706 | 0.65712 to 1.3119 |
-| after_n | 0.65724 to 1.3116 | 0.5378 to 1.0717 | 0.53664 to 1.0704 | 0.65724 to 1.3117 |
-| error_lsb | 0.083082 | 0.17044 | 0.13656 | 0.10627 |
-| plus_four_lsb | 0.92551 | 0.84139 | 0.87614 | 0.9046 |
-| minus_four_lsb | -0.91692 | -0.82956 | -0.86344 | -0.89373 |
-| lsb_mv | 2.5476 | 2.0795 | 2.0785 | 2.5483 |
+| before_p | 0.65928 to 1.3118 | 0.53915 to 1.0719 | 0.53745 to 1.07 | 0.65916 to 1.3119 |
+| before_n | 0.6594 to 1.3116 | 0.53928 to 1.0717 | 0.53756 to 1.0697 | 0.65928 to 1.3117 |
+| after_p | 0.65711 to 1.3118 | 0.53772 to 1.0719 | 0.53591 to 1.07 | 0.65709 to 1.3119 |
+| after_n | 0.65723 to 1.3116 | 0.53777 to 1.0717 | 0.53598 to 1.0697 | 0.65721 to 1.3117 |
+| error_lsb | 0.083119 | 0.17048 | 0.13657 | 0.10627 |
+| plus_four_lsb | 0.92556 | 0.84135 | 0.87618 | 0.90456 |
+| minus_four_lsb | -0.91688 | -0.82952 | -0.86343 | -0.89373 |
+| lsb_mv | 2.5476 | 2.0795 | 2.0786 | 2.5483 |
 
 #### comparator_delay
 
@@ -176,7 +178,8 @@ At ff_wcs_1v32_hot the run failed: ngspice: error: step sizes 348.202 and 228.30
 
 ## Open cases
 
-The crossings found two cases. No circuit was changed for them.
+The first run found two cases. The sampler's is mended (below). No circuit was changed for the
+comparator's.
 
 **Top plates joined through the comparator's noise devices (dac_settling, injection_steps).**
 dac_settling stops at all four crossings with "step sizes ... LSB are off" (387.55 and 240.25 LSB
@@ -187,8 +190,8 @@ ff_bcs_1v08_hot (0.170 LSB) and ss_bcs_1v08_cold (0.137 LSB), and reads 0.083 an
 other two. The cause is in circuits/comparator.sp: xmiddlep and xmiddlen (rhigh, 0.5/10 um) run
 from inp and inn to the shared node middle, so the two held top plates are tied together through
 two resistors in series and the held differential residue leaks away. The bcs crossings, with the
-lower rhigh resistance, are the worst. The case is not special to the crossings. The same commit
-fails the same way at the configuration's own corners:
+lower rhigh resistance, are the worst. The case is not special to the crossings. The first run's
+commit, 6552155, fails the same way at the configuration's own corners:
 
     signoff sim signoff/adc.toml dac_settling injection_steps --corner tt,slow,fast --samples 0 -j 2 --out build/crossings-control
 
@@ -199,15 +202,24 @@ a scratch copy of the run folder. dac_settling then gave steps of 507.3 and 253.
 of 0.0059 LSB, and injection_steps gave 0.0055 LSB. The dc and loop benches hold the residue over
 the 18 firings, so they can be expected to suffer from the same leak. They were not run here.
 
-**Sampler cascode above its rating at ss_wcs_1v32_cold (sampler_stress).** The largest terminal
-voltage is 1.726 V against the 1.65 V row (sampler_terminal_voltage). The post-processing log
-names xcascode_p, drain to source, at 625 ns, on the gate pulldown of a sampling edge. At this
-crossing the cascode's threshold is highest while its gate sits at vdd = 1.32 V, so its source
-(discharge_p) stays lower and the drain at the boosted gate (up to 2.42 V in startup) sees more
-of the fall. The configuration's own corners on the same commit give 1.490, 1.490 and 1.483 V at
-tt, slow and fast (on xcascode_p, xcascode_n and xswitch_n):
+## Mended cases
+
+**Sampler cascode above its rating at ss_wcs_1v32_cold (sampler_stress).** In the first run the
+largest terminal voltage was 1.726 V against the 1.65 V row (sampler_terminal_voltage). The
+post-processing log named xcascode_p, drain to source, at 625 ns, on the gate pulldown of a
+sampling edge. At this crossing the cascode's threshold is highest while its gate sits at
+vdd = 1.32 V, so its source (discharge_p) fell to 0.60 V while its drain, the boosted gate, was
+still at 2.33 V. The configuration's own corners on the same commit gave 1.490, 1.490 and 1.483 V
+at tt, slow and fast (on xcascode_p, xcascode_n and xswitch_n):
 
     signoff sim signoff/adc.toml sampler_stress --corner tt,slow,fast --samples 0 -j 2 --out build/crossings-control-sampler
 
-so this miss appears only at the crossing. ff_wcs_1v32_hot gives 1.531 V, on xswitch_n from drain
-to gate.
+so the miss appeared only at the crossing. The pulldown now has a second cascode above the first,
+gated from the boot capacitor's top plate, so the one gated from vdd drops only about vin (design
+notes, Sampler). The run above gives 1.528, 1.194, 1.209 and 1.494 V at the four crossings, on the
+switch from drain to gate as track starts, except at ff_bcs_1v08_hot (a clock buffer stage). The
+configuration's own corners on 93a6af7 give 1.349, 1.251 and 1.461 V at tt, slow and fast:
+
+    signoff sim signoff/adc.toml sampler_stress startup dac_settling --corner tt,slow,fast --samples 0 -j 1 --out build/sampler-check
+
+sampler_stress stays in `make crossings`, so the case is checked at every crossing with each run.

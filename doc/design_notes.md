@@ -126,10 +126,11 @@ sit in an isolated p-well (the kit's isolbox, the process's iNMOS) tied to the b
 bottom plate, which is the input in track and vss in hold. The cascode has its own isolated well on
 its source, and grew to 4 um with a 0.26 um discharge device, so that its source stays near
 vdd - Vth while it carries the pulldown current. The largest voltage between two terminals of any
-sampler device is now 1.49 V at tt and slow (cascode, drain to source) and 1.48 V at fast (switch,
+sampler device was then 1.49 V at tt and slow (cascode, drain to source) and 1.48 V at fast (switch,
 drain to gate as track starts). Without body effect the switch could shrink from 4 to 3 um. It
-measures 390 ohm at slow with vin near vref, and the track time constant is 2.23 ns at slow, 1.62
-ns at tt and 1.40 ns at fast, inside the 550 ohm and 3 ns budgets.
+measured 390 ohm at slow with vin near vref, and the track time constant was 2.23 ns at slow, 1.62
+ns at tt and 1.40 ns at fast, inside the 550 ohm and 3 ns budgets. The single cascode later failed
+at a corner crossing (pulldown cascode above its rating, below).
 
 The stress figure holds for input steps between samples of up to one amplitude of a full-scale tone
 at fs/6, which is what the deck applies. A rail-to-rail step between two samples, which only
@@ -143,6 +144,38 @@ tt from 1186.6 to 1186.9 mV (gain error -1.09 % against -1.12 %, dc bench). The 
 conversion with the inputs 20 mV from the rails is 0.025 LSB at fast in sampler_stress, against
 0.035 LSB for the first cut's sampler on the same deck, and dac_settling's droop at fast is 0.0126
 LSB against 0.0128 LSB.
+
+**Pulldown cascode above its rating at high supply and slow MOS.** The corner crossings found
+1.726 V from drain to source on xcascode_p at ss, 1.32 V, -40 C (ss_wcs_1v32_cold), on the gate
+pulldown of a sampling edge, while tt, slow and fast gave at most 1.490 V. With its gate at vdd,
+the cascode's source fell to vdd less its Vgs at the pulldown current (0.60 V, a Vgs of 0.72 V)
+while its drain, the boosted gate, was still at 2.33 V. Its drop is the gate's lift over vdd plus
+that Vgs, so the highest supply and the highest threshold together push it up, and a wider cascode
+only trims the Vgs (8 um gave 1.64 V in a trial run). The drop is now split between two cascodes.
+The upper one is gated from the boot capacitor's top plate, which stays near the gate until the
+pass device lets go, so it drops about its own Vgs. The lower one keeps its 4 um and its gate at
+vdd, and drops about vin whatever the thresholds. The upper one's isolated well rises to about 2 V
+in track, above vdd, so its NWell ring is on boot_top_p. The discharge device is now 0.13 um long
+instead of 0.26 um, since the current no longer needs holding back, and the upper cascode is 8 um
+wide so that the gate still falls fast near vss, where its own gate starts only vdd up.
+
+The largest terminal voltage is now 1.349, 1.251 and 1.461 V at tt, slow and fast, and 1.528, 1.194,
+1.209 and 1.494 V at the four crossings (`make crossings` on 93a6af7), on the switch from drain to
+gate as track starts or on a clock buffer stage. No pulldown device goes above 1.40 V (xcascode_p at
+ff_wcs_1v32_hot). The ring loads the boot capacitor and lowers the lift (gate_p 2.38 against 2.42 V
+in startup at ss_wcs_1v32_cold), so the track time constant rose to 1.71, 2.39 and 1.45 ns at tt,
+slow and fast (from 1.63, 2.23 and 1.40 ns) and is 2.16 ns at ss_bcs_1v08_cold, the worst crossing.
+Without the ring it would be 2.20 ns at slow (trial run). The switch measures 442 ohm at slow and
+507 ohm at ss_bcs_1v08_cold. The gate reaches vin + 0.4 V within 184 to 228 ps of sample falling at
+tt (167 to 190 ps before) and 247 to 296 ps at slow (217 to 244 ps). The pulldown draws more from
+the input as it starts, so the pin dips by up to 6.8 mV through its 50 ohm at fast (4.2 mV before),
+but the held samples stay within 0.05 mV of a straight line against the input at tt, slow and fast
+(0.03 mV before, our own reading of the sampler_stress waveforms). startup still gives 0 cycles at
+every corner and crossing, and hold_droop_lsb is 0.025 at fast. All figures are from sampler_stress
+and startup on the schematic (build/sampler-check and the crossings run). dac_settling stops at tt,
+slow and fast on the comparator's common-mode resistors (Corner crossings, below), with the same
+step sizes as before the change (319.065 and 217.144 LSB at tt). With those two resistors opened in
+a scratch copy it reads 0.0060, 0.0039 and 0.0061 LSB, and droop_lsb 0.0044, 0.0027 and 0.0044.
 
 **DAC settling read as droop.** The dac_settling deck held both inputs at 0 V, where the open switch
 leaks most at fast, and its 7 ns reading of 0.171 LSB there was mostly droop of the floating plate.
@@ -249,8 +282,8 @@ at every corner and crossing, and injection_steps misses 0.125 LSB at fast and a
 With the two resistors opened in a scratch copy, both benches read as before the resize (0.0059 and
 0.0055 LSB). The common mode must come from a path that does not conduct between inp and inn.
 
-**Sampler cascode at high supply and slow MOS (open).** At ss, 1.32 V, -40 C the pulldown cascode
-xcascode_p sees 1.726 V from drain to source on a sampling edge, above the 1.65 V rating, while the
-configuration's corners give at most 1.490 V. Its threshold is highest there, so its source sits
-lowest under a gate at vdd. The cascode's gate bias or its share of the drop needs to follow the
-threshold.
+**Sampler cascode at high supply and slow MOS (mended).** At ss, 1.32 V, -40 C the pulldown cascode
+xcascode_p saw 1.726 V from drain to source on a sampling edge, above the 1.65 V rating, while the
+configuration's corners gave at most 1.490 V. A second cascode above it, gated from the boot
+capacitor's top plate, now takes the part of the drop that followed the threshold (Sampler, above),
+and the crossings run gives 1.528 V there, on the switch from drain to gate as track starts.
