@@ -7,7 +7,7 @@ CONFIG := signoff/adc.toml
 # LSB of the typical weight run (dc bench at tt, FS 1186.6 mV), for the committed table
 TYPICAL_LSB_MV := 2.3176
 
-.PHONY: all converter check unit rtl regenerate noise-record clean
+.PHONY: all converter check unit rtl regenerate noise-record layout layout-check layout-plot clean
 
 all: check
 
@@ -42,6 +42,21 @@ circuits/cdac.sp: circuits/cdac_gen.py
 
 rtl/residue_table.svh: rtl/noise_tt.rec tools/residue_table.py
 	$(PYTHON) tools/residue_table.py --record $< --lsb-mv $(TYPICAL_LSB_MV) --svh $@
+
+# comparator core: GDS from the layout script, then the match of its integrating and latch nodes on
+# the extraction; the picture in doc/plots is refreshed by hand
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/comparator.py
+
+layout-check: layout
+	$(SIGNOFF) extract signoff/comparator.toml comparator
+	$(PYTHON) tools/matched_caps.py build/extracted/comparator.spice
+
+layout-plot: layout
+	$(PYTHON) tools/layout_plot.py build/gds/comparator.gds doc/plots/comparator_layout.png --width 360
 
 # refresh the typical noise record from a comparator_noise run
 noise-record:

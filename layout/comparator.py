@@ -340,17 +340,19 @@ class Gap(Part):
 # rows and channels
 
 SPACE = 0.30  # between the footprints of neighbouring parts
+RAIL_OFFSET = 0.35  # from the back edge of the tallest active to a rail behind the row
 
 
 class Row:
     """Parts side by side, their active edges aligned on the line that faces the row's channel."""
 
-    def __init__(self, name, face, parts, extra=(), space=SPACE):
+    def __init__(self, name, face, parts, extra=(), space=SPACE, rail=None):
         self.name = name
         self.face = face
         self.parts = list(parts)
         self.extra = list(extra)
         self.space = space
+        self.rail = rail      # (net, [(part, terminal)]): strips joined by a Metal1 rail behind the row
         self.line = 0.0
 
     def arrange(self, drawing):
@@ -377,7 +379,26 @@ class Row:
         return max(part.front_reach() for part in self.parts + self.extra)
 
     def back_reach(self):
-        return max(part.back_reach() for part in self.parts + self.extra)
+        reach = max(part.back_reach() for part in self.parts + self.extra)
+        return reach + (RAIL_OFFSET + WIRE - 0.18 if self.rail else 0.0)
+
+    def draw_rail(self, drawing):
+        """Metal1 from each listed strip past the tallest device to a rail along the back of the row."""
+        if not self.rail:
+            return
+        net, ends = self.rail
+        tallest = max(part.active.height() for part in self.all_parts() if isinstance(part, Mos))
+        near = self.line - self.face * (tallest + RAIL_OFFSET)
+        far = near - self.face * WIRE
+        xs = []
+        for part, terminal in ends:
+            if part.nets[terminal] != net:
+                raise LayoutError(f"row {self.name}: the {net} rail meets {part.nets[terminal]} of {part.name}")
+            strip = part.strip(terminal)
+            back = strip.bottom if self.face == 1 else strip.top
+            drawing.shape(METAL1, box(strip.left, back, strip.right, far), net)
+            xs += [strip.left, strip.right]
+        drawing.shape(METAL1, box(min(xs), near, max(xs), far), net)
 
     def all_parts(self):
         return self.parts + self.extra
@@ -784,13 +805,12 @@ TRACKS = {
     "bank": ["vss", "biasn", "vdd", "common", "clke"],
     "pair_low": ["gatep^gaten", "", "vss", "drainp^drainn", "", "common"],
     "pair_high": ["gatep|gaten", "common", "vss", "drainp|drainn"],
-    "second": ["firstp|firstn", "vss", "latchp^latchn", "", "~vss", "setb|clearb", "clk", "clkb", "clke", "top",
-               "vdd"],
+    "second": ["firstp|firstn", "vss", "latchp^latchn", "", "setb|clearb", "clk", "clkb", "clke", "vdd"],
     "latch": ["vdd", "outp|outn", "state^stateb", "", "setb|clearb", "vss"],
 }
 
 # nets that serve both halves, whose tracks are drawn symmetric about the axis
-CENTRED = {"common", "top", "clke", "clkb", "vdd", "vss"}
+CENTRED = {"common", "clke", "clkb", "vdd", "vss"}
 
 # risers beyond the ends of the rows they pass, net on the left and on the right, with the channels each
 # joins; the first ones stand innermost
@@ -877,19 +897,21 @@ class Floorplan:
         pair_low = quad_row("pair_low", -1, "xinn", "xinp")
         pair_high = quad_row("pair_high", 1, "xinp", "xinn")
 
-        # second stage: pull-downs and cascodes facing up, pull-ups facing down, and near the axis the clock
-        # buffer, each of its devices drawn as two mirrored halves in parallel, around xtop
+        # second stage: pull-downs and cascodes facing up, pull-ups facing down with top on a rail behind
+        # them, and the clock buffer at both ends, each of its devices drawn as two mirrored halves
         hold = self.pair("xholdp")
         latch_n = self.pair("xlatchnp", flip=True, front=("g", "s"))
         for first, second in zip(hold, latch_n):
             self.link(first, "d", second, "d")
         second_low = Row("second_low", 1, self.symmetric(
-            [self.taps("ptap1"), self.pair("xsetn"), hold, latch_n,
-             self.pair("xcasp", drain="left", front=("d", "g"), back=("s",)), self.halves("xclken"),
-             self.halves("xclkbn", drain="left")], [Gap(1.0, "middle")]))
+            [self.taps("ptap1"), self.halves("xclkbn"), self.halves("xclken"), self.pair("xsetn"), hold, latch_n,
+             self.pair("xcasp", drain="left", front=("d", "g"), back=("s",))], [Gap(1.0, "middle")]))
+        latch_p = self.pair("xlatchpp", front=("d", "g"))
+        top = self.mos("xtop", front=("g", "s"))
         second_high = Row("second_high", -1, self.symmetric(
-            [self.taps("ntap1"), self.pair("xsetp"), self.pair("xlatchpp"), self.pair("xresp", drain="left"),
-             self.halves("xclkep"), self.halves("xclkbp")], [Gap(0.4, "left"), self.mos("xtop"), Gap(0.4, "right")]))
+            [self.taps("ntap1"), self.halves("xclkbp"), self.halves("xclkep"), self.pair("xsetp"),
+             latch_p, self.pair("xresp", drain="left")], [Gap(0.4, "left"), top, Gap(0.4, "right")]),
+            rail=("top", [(latch_p[0], "s"), (top, "d"), (latch_p[1], "s")]))
 
         # set-reset latch and output drivers; the set devices stand outermost, over the set inverters
         state_p = (self.pair("xstatep1"), self.pair("xstatep2", flip=True, front=("g", "s")))
@@ -999,6 +1021,8 @@ def build():
                 router.pin(front if pin.side == "front" else back, pin.net, pin.x, pin.y)
     for item in plan.links:
         link(drawing, item)
+    for row in rows:
+        row.draw_rail(drawing)
 
     def gap_x(row_name, gap_name):
         row = next(row for row in rows if row.name == row_name)

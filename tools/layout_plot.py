@@ -45,7 +45,7 @@ def main(argv=None):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false")
     if args.window:
         area = db.DBox(*args.window)
     else:
