@@ -6,14 +6,11 @@ xclkbn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 xclkbp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; twice the NMOS for equal edges
 xclken clke clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives the tail switch and both resets, about 2 fF
 xclkep clke clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; edges well under 100 ps
-cclkb clkb vss 0.5f ; 5 um route to the second tail
-cclke clke vss 1f ; 10 um route across the first stage
 
 * bias
 * A resistor into a diode sets about 1.4 uA at slow and 4 uA at fast, mirrored twice into the tail.
 xbiasres vdd biasn vss rhigh w=0.5u l=100u ; 425 kohm at slow, long enough that the current barely depends on the diode
 xbiasdiode biasn biasn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reference of the tail mirror, same length
-cbiasn biasn vss 2f ; 20 um route to the tail
 
 * first stage
 xtail tail biasn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; current source, four times the diode, keeps the pair current as the common mode climbs
@@ -27,10 +24,6 @@ xcasp firstp vdd drainp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 xcasn firstn vdd drainn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xcasp
 xresp firstp clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, little charge kick onto a 3 fF node
 xresn firstn clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; matched to xresp
-cgatep gatep vss 0.2f ; 2 um from the resistor to the gate
-cgaten gaten vss 0.2f ; 2 um from the resistor to the gate
-cfirstp firstp vss 0.3f ; 3 um route to the second stage
-cfirstn firstn vss 0.3f ; 3 um route to the second stage
 
 * second stage
 xtop top clkb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; against xholdp, the latch takes over after a 0.5 V fall, first-stage gain 5 to 9 over the corners
