@@ -1,9 +1,4 @@
-"""Comparator core of bitresidue-sar: the kit's PCells placed and wired by hand into build/gds/comparator.gds.
-
-Every device size comes from circuits/comparator.sp. Positions follow from the tables at the end of this
-file (rows of parts, channels of tracks), so a resize moves the drawing without any coordinate edit.
-Run from the project's root: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
-"""
+"""Comparator core drawn from the kit's PCells, sizes from circuits/comparator.sp (run by make layout)."""
 
 import os
 import re
@@ -34,7 +29,6 @@ TEXT_OF = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 # SG13G2 Layout Rules: Cnt.a, Cnt.d, Cnt.e, V1.a, V1.c1, Vn.a, Mn.a, Mn.b, M1.d, Mn.d
 CONTACT = 0.16
 VIA = 0.19
-ENDCAP = 0.05
 WIRE = 0.20
 PITCH = 0.42       # Mn.a plus Mn.b, with room for the vias' enclosure
 STUB_MIN = 0.72
@@ -182,7 +176,6 @@ class Part:
         self.flip = False
         self.face = 1
         self.shift = db.DVector()
-        self.extras = []
 
     def footprint(self, drawing):
         total = self.cell.dbbox() if self.cell else db.DBox()
@@ -225,7 +218,7 @@ class Mos(Part):
     """
 
     def __init__(self, drawing, device, nets=None, width=None, drain="right", back=(), front=("d", "g", "s"),
-                 name=None, bulk=None):
+                 name=None):
         super().__init__(name or device.name)
         kind = "pmos" if device.model.endswith("pmos") else "nmos"
         self.kind = kind
@@ -299,7 +292,7 @@ class Mos(Part):
 
 
 class Tap(Part):
-    """A ptap1 or ntap1 PCell with a Via1 on its metal."""
+    """A ptap1 or ntap1 PCell with a Via1 on its metal; 1 um square, since a smaller ntap1 fails NBL.a."""
 
     def __init__(self, drawing, kind, net, name, size="1u"):
         super().__init__(name)
@@ -310,7 +303,6 @@ class Tap(Part):
         self.local.append((VIA1, box(centre.x - VIA / 2, centre.y - VIA / 2, centre.x + VIA / 2, centre.y + VIA / 2), net))
         self.local.append((METAL1, metal, net))
         self.local_pins.append((net, centre.x, centre.y, "front"))
-        self.kind = kind
 
     def front_reach(self):
         return 0.0
@@ -346,21 +338,20 @@ RAIL_OFFSET = 0.35  # from the back edge of the tallest active to a rail behind 
 class Row:
     """Parts side by side, their active edges aligned on the line that faces the row's channel."""
 
-    def __init__(self, name, face, parts, extra=(), space=SPACE, rail=None):
+    def __init__(self, name, face, parts, space=SPACE, rail=None):
         self.name = name
         self.face = face
         self.parts = list(parts)
-        self.extra = list(extra)
         self.space = space
         self.rail = rail      # (net, [(part, terminal)]): strips joined by a Metal1 rail behind the row
         self.line = 0.0
 
     def arrange(self, drawing):
-        """Centre the symmetric parts on x = 0; extra parts follow on the right."""
+        """Centre the parts on x = 0."""
         widths = [part.footprint(drawing).width() for part in self.parts]
         total = sum(widths) + self.space * (len(widths) - 1)
         x = snap(-total / 2)
-        for part in self.parts + self.extra:
+        for part in self.parts:
             part.face = self.face
             footprint = part.footprint(drawing)
             left = footprint.left if not part.flip else -footprint.right
@@ -369,17 +360,17 @@ class Row:
 
     def set_line(self, line):
         self.line = line
-        for part in self.parts + self.extra:
+        for part in self.parts:
             edge = part.active.top if not isinstance(part, Gap) else 0
             # the active edge facing the channel sits on the line
             dy = line - edge if self.face == 1 else line + edge
             part.shift = db.DVector(part.shift.x, snap(dy))
 
     def front_reach(self):
-        return max(part.front_reach() for part in self.parts + self.extra)
+        return max(part.front_reach() for part in self.parts)
 
     def back_reach(self):
-        reach = max(part.back_reach() for part in self.parts + self.extra)
+        reach = max(part.back_reach() for part in self.parts)
         return reach + (RAIL_OFFSET + WIRE - 0.18 if self.rail else 0.0)
 
     def draw_rail(self, drawing):
@@ -401,7 +392,7 @@ class Row:
         drawing.shape(METAL1, box(min(xs), near, max(xs), far), net)
 
     def all_parts(self):
-        return self.parts + self.extra
+        return self.parts
 
     def part(self, name):
         for part in self.all_parts():
@@ -470,20 +461,78 @@ class Resistor(Part):
         return self.transform() * self.heads[end]
 
 
+class Upright(Part):
+    """A long nmos PCell turned upright, its gate contact on a poly tab near the top and its source
+    joined by Metal1 to a ptap1 underneath, which also keeps the far end of its N+ within LU.b."""
+
+    def __init__(self, drawing, device):
+        super().__init__(device.name)
+        if device.terminals["s"] != "vss":
+            raise LayoutError(f"{device.name}: the upright device ties its source to the substrate")
+        self.nets = device.terminals
+        self.cell = drawing.pcell("nmos", {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": "1"})
+        self.turn = db.DTrans(db.DTrans.R90)
+        strips = [self.turn * shape for shape in drawing.boxes(self.cell, METAL1)]
+        poly = self.turn * drawing.boxes(self.cell, GATPOLY)[0]
+        active = db.DBox()
+        for shape in drawing.boxes(self.cell, ACTIV):
+            active += self.turn * shape
+        bottom, top = sorted(strips, key=lambda shape: shape.bottom)
+        self.active = active
+
+        # drain at the top
+        drain = self.nets["d"]
+        centre = top.center()
+        self.local.append((METAL1, box(centre.x - 0.15, centre.y - 0.16, centre.x + 0.15, centre.y + 0.16), drain))
+        self.local.append((VIA1, box(centre.x - VIA / 2, centre.y - VIA / 2, centre.x + VIA / 2, centre.y + VIA / 2), drain))
+        self.local_pins.append((drain, centre.x, centre.y, "front"))
+
+        # gate tab beside the poly, below the drain
+        gate = self.nets["g"]
+        x = snap(poly.right + 0.225)
+        y = snap(top.bottom - 0.8)
+        self.local.append((GATPOLY, box(poly.right - 0.05, y - 0.15, x + 0.15, y + 0.15), None))
+        self.local.append((CONT, box(x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2), None))
+        self.local.append((METAL1, box(x - 0.15, y - 0.16, x + 0.15, y + 0.16), gate))
+        self.local.append((VIA1, box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2), gate))
+        self.local_pins.append((gate, x, y, "front"))
+
+        # source on a substrate tap below and to the left, whose pin rises to the vss track
+        self.tap = drawing.pcell("ptap1", {"w": "1u", "l": "1u"})
+        tap_metal = drawing.boxes(self.tap, METAL1)[0]
+        tap_active = drawing.boxes(self.tap, ACTIV)[0]
+        self.tap_shift = db.DVector(snap(bottom.center().x - 0.75 - tap_active.center().x),
+                                    snap(active.bottom - 0.60 - tap_active.top))
+        placed_metal = tap_metal.moved(self.tap_shift)
+        self.local.append((METAL1, box(placed_metal.center().x, placed_metal.center().y, bottom.right,
+                                       placed_metal.center().y + 0.16), "vss"))
+        self.local.append((METAL1, box(bottom.left, placed_metal.center().y, bottom.right, bottom.top), "vss"))
+        self.local.append((METAL1, placed_metal, "vss"))
+        tap_pin = placed_metal.center()
+        self.local.append((VIA1, box(tap_pin.x - VIA / 2, tap_pin.y - VIA / 2, tap_pin.x + VIA / 2,
+                                     tap_pin.y + VIA / 2), "vss"))
+        self.local_pins.append(("vss", tap_pin.x, tap_pin.y, "front"))
+        self.footprint_box = active + poly + (tap_active.moved(self.tap_shift))
+
+    def footprint(self, drawing):
+        total = self.footprint_box.dup()
+        for _, shape, _ in self.local:
+            total += shape
+        return total
+
+    def place(self, drawing):
+        trans = self.transform()
+        drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), trans * self.turn))
+        drawing.top.insert(db.DCellInstArray(self.tap.cell_index(), trans * db.DTrans(self.tap_shift)))
+        for layer, shape, net in self.local:
+            drawing.shape(layer, trans * shape, net)
+
+
 class Link:
     """A Metal1 bar between two facing strips of neighbouring parts in one row."""
 
     def __init__(self, first, first_terminal, second, second_terminal):
         self.ends = [(first, first_terminal), (second, second_terminal)]
-
-
-class Riser:
-    """A Metal2 line joining a net's tracks in several channels, at a named x."""
-
-    def __init__(self, net, where, channels):
-        self.net = net
-        self.where = where
-        self.channels = channels
 
 
 def stack_up(stack, drawing):
@@ -523,7 +572,8 @@ class Router:
     """Stubs from pins to Metal3 tracks, one track a net in each channel.
 
     A stub from the row under a channel rises on Metal4, one from the row over it drops on Metal2, so the
-    two rows' stubs never meet whatever their columns. Risers between channels are Metal2.
+    two rows' stubs never meet whatever their columns. Risers between channels are Metal2, and a line
+    from the resistor bank is Metal4.
     """
 
     def __init__(self, drawing):
@@ -716,73 +766,6 @@ def check_wiring(drawing):
             where = pair.bbox().center().to_dtype(unit)
             problems.append(f"{layer}: space under {space} um at ({where.x:.3f}, {where.y:.3f})")
     return sorted(set(problems))
-
-
-class Upright(Part):
-    """A long nmos PCell turned upright, its gate contact on a poly tab near the top and its bottom strip
-    tied by Metal1 to a ptap1 underneath, which makes that terminal vss."""
-
-    def __init__(self, drawing, device):
-        super().__init__(device.name)
-        if device.terminals["s"] != "vss":
-            raise LayoutError(f"{device.name}: the upright device ties its source to the substrate")
-        self.nets = device.terminals
-        self.cell = drawing.pcell("nmos", {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": "1"})
-        self.turn = db.DTrans(db.DTrans.R90)
-        strips = [self.turn * shape for shape in drawing.boxes(self.cell, METAL1)]
-        poly = self.turn * drawing.boxes(self.cell, GATPOLY)[0]
-        active = db.DBox()
-        for shape in drawing.boxes(self.cell, ACTIV):
-            active += self.turn * shape
-        bottom, top = sorted(strips, key=lambda shape: shape.bottom)
-        self.active = active
-
-        # drain at the top
-        drain = self.nets["d"]
-        centre = top.center()
-        self.local.append((METAL1, box(centre.x - 0.15, centre.y - 0.16, centre.x + 0.15, centre.y + 0.16), drain))
-        self.local.append((VIA1, box(centre.x - VIA / 2, centre.y - VIA / 2, centre.x + VIA / 2, centre.y + VIA / 2), drain))
-        self.local_pins.append((drain, centre.x, centre.y, "front"))
-
-        # gate tab beside the poly, below the drain
-        gate = self.nets["g"]
-        x = snap(poly.right + 0.225)
-        y = snap(top.bottom - 0.8)
-        self.local.append((GATPOLY, box(poly.right - 0.05, y - 0.15, x + 0.15, y + 0.15), None))
-        self.local.append((CONT, box(x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2), None))
-        self.local.append((METAL1, box(x - 0.15, y - 0.16, x + 0.15, y + 0.16), gate))
-        self.local.append((VIA1, box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2), gate))
-        self.local_pins.append((gate, x, y, "front"))
-
-        # source on a substrate tap below and to the left, whose pin rises to the vss track
-        self.tap = drawing.pcell("ptap1", {"w": "1u", "l": "1u"})
-        tap_metal = drawing.boxes(self.tap, METAL1)[0]
-        tap_active = drawing.boxes(self.tap, ACTIV)[0]
-        self.tap_shift = db.DVector(snap(bottom.center().x - 0.75 - tap_active.center().x),
-                                    snap(active.bottom - 0.60 - tap_active.top))
-        placed_metal = tap_metal.moved(self.tap_shift)
-        self.local.append((METAL1, box(placed_metal.center().x, placed_metal.center().y, bottom.right,
-                                       placed_metal.center().y + 0.16), "vss"))
-        self.local.append((METAL1, box(bottom.left, placed_metal.center().y, bottom.right, bottom.top), "vss"))
-        self.local.append((METAL1, placed_metal, "vss"))
-        tap_pin = placed_metal.center()
-        self.local.append((VIA1, box(tap_pin.x - VIA / 2, tap_pin.y - VIA / 2, tap_pin.x + VIA / 2,
-                                     tap_pin.y + VIA / 2), "vss"))
-        self.local_pins.append(("vss", tap_pin.x, tap_pin.y, "front"))
-        self.footprint_box = active + poly + (tap_active.moved(self.tap_shift))
-
-    def footprint(self, drawing):
-        total = self.footprint_box.dup()
-        for _, shape, _ in self.local:
-            total += shape
-        return total
-
-    def place(self, drawing):
-        trans = self.transform()
-        drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), trans * self.turn))
-        drawing.top.insert(db.DCellInstArray(self.tap.cell_index(), trans * db.DTrans(self.tap_shift)))
-        for layer, shape, net in self.local:
-            drawing.shape(layer, trans * shape, net)
 
 
 # floorplan

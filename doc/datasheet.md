@@ -6,9 +6,10 @@ DAC top plates, the count of ones is mapped to a residue estimate in quarter LSB
 is injected N conversions later through a section of four quarter-unit capacitors. With N = 6 the
 shaping has its zero at fs/6, the centre of the 79 kHz signal band.
 
-This is a first cut. Every figure here comes from the schematic, with junction areas and estimated
-wire loads, because no block is drawn yet. The real-number model, which carries SNDR and SFDR, is
-not built yet.
+This is a first cut. The comparator core is drawn (see Comparator layout below), and the other
+blocks are not. The Performance table comes from schematic runs made before the comparator was
+drawn, with junction areas and estimated wire loads. The real-number model, which carries SNDR and
+SFDR, is not built yet.
 
 ## Ports
 
@@ -89,6 +90,40 @@ noise every count of 0 or 18 maps to an estimate of 0.
 
 The band-pass SNDR, the injection gain, SFDR and the model's agreement with the transistors need
 the real-number model, which is not built yet.
+
+## Comparator layout
+
+The comparator core is 32.0 x 59.4 um (1899 um2), drawn by layout/comparator.py from the kit's
+PCells. The resistor bank takes the lower half: the two gate resistors, each between two dummies,
+stand under the input pair as mirror images, with the bleed device upright between them and the bias
+resistor (four straight 25 um pieces in series) on the left. Above it come the tail row, the input
+pair as a cross-quad with dummies at both ends, the second stage with the clock buffer, and the
+set-reset latch with the output drivers. Every row is a mirror image about the vertical axis, apart
+from the tail row and xtop on the axis, so firstp/firstn, latchp/latchn and state/stateb are mirror
+images. latchp/latchn and
+state/stateb cross on the axis as twisted pairs. The kit's DRC deck finds no error, LVS matches, and
+tools/kit_rules.py finds no LU.b or wide-metal violation.
+
+The extraction (`make layout-check`) puts 3.56 fF of wiring on firstp and firstn (1.3 aF apart) and
+9.93 fF on latchp and latchn (13 aF apart), against a limit of 20 aF. The clock nets carry 11 to 23
+fF, the gate nodes 4.9 fF.
+
+| Quantity | tt | slow | fast | Limit | Run |
+| --- | --- | --- | --- | --- | --- |
+| decision time, extracted | 2.96 ns | 4.43 ns | 2.16 ns | at most 5 ns | comparator_delay |
+| decision time, schematic without wire loads | 1.44 ns | 2.11 ns | 1.10 ns | | comparator_delay |
+| noise, extracted | 0.86 mV | 0.74 mV | 0.97 mV | 1.0 to 3.0 mV, missed | comparator_noise |
+| noise, schematic without wire loads | 1.20 mV | 1.05 mV | 1.33 mV | | comparator_noise |
+| nominal trip point, extracted | -0.14 mV | -0.15 mV | -0.12 mV | | comparator_offset |
+| nominal trip point, schematic without wire loads | -0.013 mV | -0.0007 mV | 0.011 mV | | comparator_offset |
+
+Each figure is from one `signoff sim signoff/adc.toml BENCH --corner CORNER --samples 0 -j 1` run,
+extracted or with `--schematic`, on the same sources. The wiring roughly doubles the decision time
+and takes the noise below its floor at every corner; the design notes say where the noise goes.
+
+![Comparator layout](plots/comparator_layout.png)
+
+The picture is written by `make layout-plot` (tools/layout_plot.py) from the built GDS.
 
 ## Plots
 

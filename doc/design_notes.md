@@ -139,3 +139,38 @@ a run of its metal1 table on a test layout confirmed, so only our script guards 
 tie. The layout rules ask that every part does, so a long N+ strip that starts near a tie and runs
 30 um past it passes the deck and fails our script. The script also counts a P+ active in PWell as a
 tie only where it carries a contact, and measures the Euclidean distance on a 0.1 nm grid.
+
+## Comparator layout
+
+**Cross-coupled nets on two track heights.** The latch nodes first ran on two neighbouring Metal3
+tracks, one net a height. Each track then had different neighbours, and the extraction put 59 aF
+more on the upper one (the sign followed the height when the two were swapped). The pair now twists
+at the axis: each net runs low on its own half and high on the other, and the only difference left
+is the short jumper at the crossing, one net on Metal2 and the other on Metal4. latchp and latchn
+now differ by about 13 aF, firstp and firstn by about 1 aF.
+
+**Clock nets across the whole cell.** With the clock buffer at one end of the output rows and clke
+and clkb on risers at both edges, clke carried 49 fF and clkb 32 fF of wiring, and the extracted
+decision time at slow was 5.24 ns against the 5 ns limit. The clock buffer now sits in the
+second-stage rows, each device drawn as two mirrored halves in parallel, so clk, clkb and clke stay
+in one channel and only clke goes down to the tail switch. With the set devices of the output latch
+placed over the set inverters and top on a Metal1 rail behind the pull-ups, the extracted decision
+time at slow is 4.43 ns.
+
+**PCell fingers off the grid.** Drawing xtop as two halves gave 0.225 um fingers. The kit's PCell
+draws no contacts for a finger under 0.3 um that is no multiple of 10 nm, so LVS found both
+halves' strips floating. xtop stays whole, and the layout script now refuses any PCell strip
+without contacts.
+
+**A tap that was no connection.** The bleed device's source was tied to a substrate tap by Metal1
+only, and LVS refuses a terminal that reaches its net through the substrate. The tap's metal now
+has its own pin to the vss track.
+
+**Noise below its floor after extraction (open).** The comparator_noise bench gives 0.86, 0.74 and
+0.97 mV at tt, slow and fast on the extracted netlist, against 1.20, 1.05 and 1.33 mV on the
+schematic without wire loads, and the limit is at least 1.0 mV. Adding the extracted wiring to the
+schematic one group at a time at tt showed where it goes: 4.9 fF on each gate node costs 0.15 mV,
+3.6 fF on each integrating node 0.11 mV, the drains 0.06 mV, the latch nodes and common 0.04 mV
+each. At slow the schematic is only 0.05 mV above the floor, so the wiring of any drawn layout takes
+it below. The noise has to come from the circuit, for example a longer gate resistor, rather than
+from a shorter route.
