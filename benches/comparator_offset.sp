@@ -66,8 +66,13 @@ while which < 3
     alter vinn dc = $&leveln
     tran 50p 9.3n
     let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
+    * A firing within 1 mV of the trip point may still be balanced when the outputs are read. It then
+    * counts by the sign it shows, which moves the trip point by less than the bracket. Further out it
+    * is a fault.
     if abs(decision) < $&supply/2
-      let broken = 1
+      if high - low > 0.002
+        let broken = 1
+      end
     end
     if decision > 0
       let high = middle

@@ -251,7 +251,8 @@ def trip_point_body(run, common_v):
             "  let middle = (low + high)/2\n  let levelp = common + middle/2\n  let leveln = common - middle/2\n"
             "  alter vinp dc = $&levelp\n  alter vinn dc = $&leveln\n  tran 50p 9.3n\n"
             "  let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]\n"
-            "  if abs(decision) < half\n    let broken = 1\n  end\n"
+            # a firing within 1 mV of the trip point may still be balanced when read; it counts by its sign
+            "  if abs(decision) < half\n    if high - low > 0.002\n      let broken = 1\n    end\n  end\n"
             "  if decision > 0\n    let high = middle\n    let moved_high = 1\n"
             "  else\n    let low = middle\n    let moved_low = 1\n  end\n"
             "  destroy all\n  let count = count + 1\nend\n"
