@@ -62,7 +62,7 @@ layout-plot: layout
 noise-record:
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner tt --samples 0 -j 1 | tee build/noise_tt.txt
-	{ echo "comparator noise at tt, schematic, from make noise-record"; \
+	{ echo "comparator noise at tt, extracted comparator, from make noise-record"; \
 	  grep -o 'noise_mv=[0-9.eE+-]*' build/noise_tt.txt | sed 's/=/ = /'; } > rtl/noise_tt.rec
 
 # block benches once at the corner crossings, outside CI; two ngspice runs at a time
