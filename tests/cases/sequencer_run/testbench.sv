@@ -21,7 +21,10 @@ module testbench;
     logic outn = 1'b1;
     logic [27:0] controls;
 
-    sequencer_cosim dut (.in({clk, rst_n, outp, outn, 4'(N_DELAY)}), .out(controls));
+    // A table of its own, so the golden log does not follow the committed typical one
+    // (sigma 0.455 mV, LSB 2.3176 mV: -2, -1 x 4, 0 x 9, +1 x 4, +2).
+    sequencer_cosim #(.RESIDUE_TABLE(95'h082108400000000001fffffe)) dut (
+        .in({clk, rst_n, outp, outn, 4'(N_DELAY)}), .out(controls));
 
     wire       sample = controls[27];
     wire [9:1] ctlp = controls[25:17];
