@@ -331,3 +331,17 @@ schematic one group at a time at tt showed where it goes: 4.9 fF on each gate no
 each. At slow the schematic is only 0.05 mV above the floor, so the wiring of any drawn layout takes
 it below. The noise has to come from the circuit, for example a longer gate resistor, rather than
 from a shorter route.
+
+## The loop bench's operating point on the extracted comparator
+
+Failure: once sign-off read the extracted comparator, the loop bench stopped before its first step
+("Transient op failed, timestep too small", every node NaN). The same deck without the noise source,
+or with the schematic comparator, found its operating point.
+
+Cause: the bench's noise source was a bare voltage source between the top plate and the comparator's
+input, and on the extracted netlist that branch left the operating-point matrix singular through the
+gmin and source stepping.
+
+Fix: one ohm in series with the source (benches/loop.py). Against the 100 kohm gate resistor it moves
+no figure; the loop bench at tt then ran whole (`signoff sim signoff/adc.toml loop --corner tt`:
+estimation 0.271 LSB rms, injection error 0.0022 LSB, 806 s of CPU).
