@@ -18,22 +18,22 @@ xswitch common clke tail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 xbleed common vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps the common source near its operating point in reset for a quick start
 xgatep inp gatep vss rhigh w=0.5u l=30u ; about 100 kohm, its RC with the gate near the integration time adds thermal noise for the estimator's dither
 xgaten inn gaten vss rhigh w=0.5u l=30u ; matched to xgatep
-xinp drainp gatep common vss sg13_lv_nmos w=0.7u l=0.7u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; 0.49 um2, about 3 fF of gate for the resistor's kT/C, 7.9 mV of offset sigma
-xinn drainn gaten common vss sg13_lv_nmos w=0.7u l=0.7u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; matched to xinp
+xinp drainp gatep common vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 um2, 5.5 mV of offset sigma against the specification's 10 mV; a smaller gate would give the resistor more noise
+xinn drainn gaten common vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xinp
 
-xcasp firstp vdd drainp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; hides the pair drain from the integrating node
-xcasn firstn vdd drainn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xcasp
+xcasp firstp vdd drainp vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; hides the pair drain from the integrating node; long, so its mismatch barely moves the pair's drain as the common mode climbs
+xcasn firstn vdd drainn vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; matched to xcasp
 xresp firstp clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum, little charge kick onto a 3 fF node
 xresn firstn clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; matched to xresp
 
 * second stage
-xtop top clkb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; against xholdp, the latch takes over after a 0.5 V fall
-xlatchpp latchp latchn top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long, its current mismatch appears at the input divided by the first-stage gain
-xlatchpn latchn latchp top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matched to xlatchpp
-xlatchnp latchp latchn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; regeneration time constant about 30 ps on 14 fF
-xlatchnn latchn latchp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; matched to xlatchnp
-xholdp latchp firstp vss vss sg13_lv_nmos w=0.3u l=0.39u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; 0.12 um2, larger ones on the integrating node take the noise under its floor at slow
-xholdn latchn firstn vss vss sg13_lv_nmos w=0.3u l=0.39u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matched to xholdp
+xtop top clkb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; against xholdp, sets the takeover level and so the first-stage gain; wider cuts the gain at fast
+xlatchpp latchp latchn top vdd sg13_lv_pmos w=4u l=0.39u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1.6 um2, its current mismatch reaches the input at 1.2 to 2.6 times its threshold mismatch
+xlatchpn latchn latchp top vdd sg13_lv_pmos w=4u l=0.39u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matched to xlatchpp
+xlatchnp latchp latchn vss vss sg13_lv_nmos w=0.8u l=0.18u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerates the latch nodes, a little longer than minimum for its mismatch
+xlatchnn latchn latchp vss vss sg13_lv_nmos w=0.8u l=0.18u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; matched to xlatchnp
+xholdp latchp firstp vss vss sg13_lv_nmos w=0.55u l=0.39u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u ; against the latch PMOS, whose mismatch it divides; larger ones on the integrating node slow the decision at slow past 5 ns
+xholdn latchn firstn vss vss sg13_lv_nmos w=0.55u l=0.39u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u ; matched to xholdp
 
 * latch output inverters
 xsetn setb latchp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; equal loads on both latch outputs whatever the held state
