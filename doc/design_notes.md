@@ -86,6 +86,42 @@ gain changes along the trajectory and the second stage's referred offset moves. 
 second stage whose offset is much smaller, or a tail and takeover level that track the common mode.
 The model will carry the measured per-trial offsets into the SNDR rows and show what the shift costs.
 
+**Noise against offset on the drawn comparator.** Once drawn, the 0.49 um2 pair gave 12.2 mV of
+offset at tt over 40 samples (the specification's limit is 10 mV), 20.4 mV at fast, and only 0.74,
+0.86 and 0.97 mV of noise at slow, tt and fast (`signoff run signoff/adc.toml`, extracted). The
+wiring adds about 4.9 fF to each gate node and 3.6 fF to each integrating node, and the kit's
+mismatch model draws a 4 nm width error for each device, not scaled by its area, so the four
+half-width devices of the cross-quad carry more current mismatch than two full-width ones.
+
+The gate resistor cannot give both rows at once. Its noise at the gate is at most kT/Cg, while the
+pair's offset goes as 3.9 mV um over the square root of its area. With about 6 fF of gate per um2,
+sqrt(2kT/Cg) is 1.2 mV over sqrt(WL in um2) and the pair's own offset is 5.5 mV over sqrt(WL), so
+the resistor's noise never reaches a quarter of the pair's offset, and less with wiring. A noise floor
+of 1.0 mV with a 10 mV offset ceiling leaves no pair size. Raising the tail current shortens the
+window and adds noise, but the gain then moves more along the trajectory: 1.5 and 2 times the tail
+current raised the noise by 6 to 8 % and took the shift to 1.06 mV at tt and 1.07 mV at fast (16
+seeds, schematic with the extracted wiring added as capacitors).
+
+We put the offset first. A 1/1 um pair, a 1.5/0.26 um cascode, 4/0.39 um latch PMOS, 0.8/0.18 um
+latch NMOS and 0.55/0.39 um hold devices, with xtop at 0.7 um, give on the extracted comparator
+(`signoff sim signoff/adc.toml BENCH --corner C`):
+
+| Figure | slow | tt | fast |
+| --- | --- | --- | --- |
+| noise, mV rms | 0.65 | 0.75 | 0.83 |
+| offset, mV (40 samples) | 6.8 | 8.3 | 15.3 |
+| shift, highest less start, mV | 0.49 | 0.56 | 0.33 |
+| shift, final less start, mV | 0.37 | 0.41 | 0.23 |
+| decision time, ns (worst of 40) | 4.96 | | |
+
+Hold devices of 0.7/0.5 um and latch PMOS of 4/0.5 um held the offset at fast to 8.0 mV, but the
+decision at slow took 5.7 ns. A wider xtop (1.6 um) speeds the decision and lets the latch take over
+before the first stage has gained, and at fast the offset reached 30 mV (16 seeds). The noise and
+the offset at fast stay in the pending list. A noise source that is not bounded by kT/C of the gate,
+such as a large-area, weakly inverted current source on each integrating node carrying a few
+percent of the pair's current, is the next candidate; its noise grows with its transconductance
+and its offset falls with its area, so the two can be set apart.
+
 ## Sampler
 
 **Hold leakage three times the budget.** A single bootstrapped switch with its gate at vss and one
