@@ -33,6 +33,7 @@ WIRE = 0.20
 PITCH = 0.42       # Mn.a plus Mn.b, with room for the vias' enclosure
 STUB_MIN = 0.72
 TWIST = 0.45       # half the length of a twisted pair's crossing
+TOP_GATE_MIN = 0.36  # shortest gate that takes its contact on the poly's end, clear of the strips' pads
 
 GRID = 0.005
 
@@ -214,11 +215,15 @@ class Mos(Part):
     """One gate of the kit's nmos or pmos PCell, its gate contact beside the device on the left.
 
     The part faces its channel (up in its own frame): the gate contact and a Via1 at the near end of each
-    strip lead there. A terminal listed in back gets a Via1 at the far end of its strip too.
+    strip lead there. A terminal listed in back gets a Via1 at the far end of its strip too. A gate of
+    TOP_GATE_MIN or longer may instead take its contact on the end of the poly, at the front or the back.
     """
 
+    END_VIA = 0.30      # from the active edge to the Via1 of a gate contact on the poly's end
+    END_REACH = 0.46    # from the active edge to the far side of its pad
+
     def __init__(self, drawing, device, nets=None, width=None, drain="right", back=(), front=("d", "g", "s"),
-                 name=None):
+                 name=None, gate="side", tied=False):
         super().__init__(name or device.name)
         kind = "pmos" if device.model.endswith("pmos") else "nmos"
         self.kind = kind
@@ -246,19 +251,37 @@ class Mos(Part):
         terminals = {"left": "d" if drain == "left" else "s", "right": "s" if drain == "left" else "d"}
         self.strips = {terminals["left"]: left, terminals["right"]: right}
 
-        # gate contact on a poly bar beside the left strip (Gat.d, Cnt.d, Cnt.e, M1.d)
-        centre = snap(left.center().x - 0.45)
-        bar_bottom, bar_top = top + 0.12, top + 0.42
-        contact_y = top + 0.27
-        self.local.append((GATPOLY, box(poly.left, poly.top - 0.06, poly.right, bar_top), None))
-        self.local.append((GATPOLY, box(centre - 0.15, bar_bottom, poly.right, bar_top), None))
+        self.back_gate = gate == "back" and self.l >= TOP_GATE_MIN
+        if gate in ("top", "back") and self.l >= TOP_GATE_MIN:
+            # gate contact on a neck at one end of the poly (Cnt.d, Cnt.e), its pad clear of the strips' pads
+            # (M1.b); far less poly over field than a bar beside the device
+            centre = snap(poly.center().x)
+            end, edge, poly_end = (1, top, poly.top) if gate == "top" else (-1, active.bottom, poly.bottom)
+            contact_y, via_y = edge + end * 0.22, edge + end * self.END_VIA
+            self.local.append((GATPOLY, box(centre - 0.15, poly_end - end * 0.06, centre + 0.15, edge + end * 0.37),
+                               None))
+            pad = box(centre - 0.15, edge + end * 0.14, centre + 0.15, edge + end * self.END_REACH)
+        else:
+            # gate contact on a poly bar beside the left strip (Gat.d, Cnt.d, Cnt.e, M1.d)
+            centre = snap(left.center().x - 0.45)
+            contact_y = via_y = top + 0.27
+            self.local.append((GATPOLY, box(poly.left, poly.top - 0.06, poly.right, top + 0.42), None))
+            self.local.append((GATPOLY, box(centre - 0.15, top + 0.12, poly.right, top + 0.42), None))
+            pad = box(centre - 0.15, top + 0.11, centre + 0.15, top + 0.43)
+        self.reach = max(pad.top - top, 0.43)
         self.local.append((CONT, box(centre - CONTACT / 2, contact_y - CONTACT / 2, centre + CONTACT / 2,
                                      contact_y + CONTACT / 2), None))
-        self.local.append((METAL1, box(centre - 0.15, top + 0.11, centre + 0.15, top + 0.43), nets["g"]))
-        self.local.append((VIA1, box(centre - VIA / 2, contact_y - VIA / 2, centre + VIA / 2, contact_y + VIA / 2),
-                           nets["g"]))
+        self.local.append((METAL1, pad, nets["g"]))
+        if tied:
+            # a dummy: gate joined to both strips, and no Via1, since the gate tracks may pass over it
+            self.local.append((METAL1, box(left.left, min(pad.bottom, left.bottom + 0.16), right.right,
+                                           max(pad.top, left.top - 0.16)), nets["g"]))
+        else:
+            self.local.append((VIA1, box(centre - VIA / 2, via_y - VIA / 2, centre + VIA / 2, via_y + VIA / 2),
+                               nets["g"]))
         if "g" in front:
-            self.local_pins.append((nets["g"], centre, contact_y, "front"))
+            self.local_pins.append((nets["g"], centre, via_y, "front"))
+        self.gate_via = db.DPoint(centre, via_y)
 
         # a Via1 on each strip, at the end facing the channel, and at the far end for a back pin
         for terminal, strip in self.strips.items():
@@ -271,9 +294,13 @@ class Mos(Part):
                 ends.append(("back", strip.bottom + 0.145 if strip.height() >= 0.29 else strip.center().y))
             pads = []
             for side, y in ends:
-                # M1.d: the pad runs on along the strip to 0.44 um
+                # M1.d: the pad runs on along the strip to 0.44 um, and a back pad on a short strip runs out
+                # beyond it instead, clear of a gate contact at the front
                 inward = -1 if side == "front" else 1
-                pads.append(box(x - 0.105, y - inward * 0.145, x + 0.105, y + inward * 0.295))
+                if side == "back" and strip.height() < 0.44:
+                    pads.append(box(x - 0.105, y + 0.145, x + 0.105, y - 0.295))
+                else:
+                    pads.append(box(x - 0.105, y - inward * 0.145, x + 0.105, y + inward * 0.295))
                 self.local.append((VIA1, box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2), net))
                 self.local_pins.append((net, x, y, side))
             if len(pads) == 2 and pads[0].bottom - pads[1].top < 0.18:
@@ -285,10 +312,13 @@ class Mos(Part):
 
     def front_reach(self):
         """How far the part reaches past the active edge that faces its channel."""
-        return 0.43
+        return self.reach
 
     def back_reach(self):
-        return self.active.height() + 0.18
+        return self.active.height() + (self.END_REACH if self.back_gate else 0.18)
+
+    def gate_point(self):
+        return self.transform() * self.gate_via
 
 
 class Tap(Part):
@@ -394,20 +424,15 @@ class Row:
     def all_parts(self):
         return self.parts
 
-    def part(self, name):
-        for part in self.all_parts():
-            if part.name == name:
-                return part
-        raise LayoutError(f"row {self.name} has no part {name}")
-
 
 class Channel:
     """Metal3 tracks between two rows, one a net (nets given bottom to top); Metal2 stubs reach them."""
 
-    def __init__(self, name, tracks, margin=0.40):
+    def __init__(self, name, tracks, margin=0.40, pads_up=False):
         self.name = name
         self.tracks = tracks
         self.margin = margin
+        self.pads_up = pads_up
         self.bottom = 0.0
         self.y = {}
 
@@ -416,14 +441,11 @@ class Channel:
 
     def set_bottom(self, bottom):
         self.bottom = bottom
-        self.shields = defaultdict(list)
         self.twisted = {}
         heights = [snap(bottom + self.margin + PITCH * index) for index in range(len(self.tracks))]
         for index, entry in enumerate(self.tracks):
             y = heights[index]
-            if entry.startswith("~"):
-                self.shields[entry[1:]].append(y)
-            elif "^" in entry:
+            if "^" in entry:
                 # a twisted pair on this track and the next: each net low on its own half, high on the other
                 first, second = entry.split("^")
                 self.twisted[first] = (y, heights[index + 1])
@@ -572,15 +594,14 @@ class Router:
     """Stubs from pins to Metal3 tracks, one track a net in each channel.
 
     A stub from the row under a channel rises on Metal4, one from the row over it drops on Metal2, so the
-    two rows' stubs never meet whatever their columns. Risers between channels are Metal2, and a line
-    from the resistor bank is Metal4.
+    two rows' stubs never meet whatever their columns. Risers beyond the rows are Metal2, and lines
+    through the pair's rows are Metal4.
     """
 
     def __init__(self, drawing):
         self.drawing = drawing
         self.ends = defaultdict(list)      # (channel, net): [(x, y of the pin's Via1, or None for a riser)]
-        self.shield_ends = defaultdict(list)   # (channel, net, y): [x of each riser]
-        self.landings = defaultdict(list)      # (channel, net): [x of each Metal4 line through the track]
+        self.landings = defaultdict(list)  # (channel, net): [x of each Metal4 line through the track]
 
     def pin(self, channel, net, x, y):
         if channel is None:
@@ -598,13 +619,18 @@ class Router:
                 high = low + STUB_MIN
         self.drawing.shape(layer, box(x - WIRE / 2, low, x + WIRE / 2, high), net)
 
-    def stub(self, x, pin_y, track_y, net):
+    def stack(self, x, y, net, pads_up=False):
+        """Vias from a Via1 up to Metal4; the pads grow into the row, or toward the channel, clear of its first
+        track, where the row's back holds the gate tracks."""
+        self.line(METAL2, x, y, y, net, grow_down=not pads_up)
+        self.drawing.via2(x, y, net)
+        self.line(METAL3, x, y, y, net, grow_down=not pads_up)
+        self.drawing.via3(x, y, net)
+
+    def stub(self, x, pin_y, track_y, net, pads_up=False):
         if pin_y < track_y:
-            # from below: via stack at the pin, Metal4 up to the track; the pads grow into the row
-            self.line(METAL2, x, pin_y, pin_y, net, grow_down=True)
-            self.drawing.via2(x, pin_y, net)
-            self.line(METAL3, x, pin_y, pin_y, net, grow_down=True)
-            self.drawing.via3(x, pin_y, net)
+            # from below: via stack at the pin, Metal4 up to the track
+            self.stack(x, pin_y, net, pads_up)
             self.line(METAL4, x, pin_y, track_y, net)
             self.drawing.via3(x, track_y, net)
         else:
@@ -618,10 +644,20 @@ class Router:
         heights = [channel.track(net, x) for channel in channels]
         for channel in channels:
             self.pin(channel, net, x, None)
-            for y in channel.shields.get(net, []):
-                self.shield_ends[(channel, net, y)].append(snap(x))
-                heights.append(y)
         self.line(METAL2, x, min(heights), max(heights), net)
+
+    def lift(self, net, x, channels):
+        """A Metal4 riser between the tracks of its net in the channels."""
+        heights = [channel.track(net, x) for channel in channels]
+        self.line(METAL4, x, min(heights), max(heights), net)
+        for channel in channels:
+            self.landings[(channel, net)].append(snap(x))
+
+    def drop(self, net, x, y, channel):
+        """A Metal4 line from a Via1 at (x, y) in the row over the channel down to the net's track."""
+        self.stack(x, y, net, pads_up=True)
+        self.line(METAL4, x, channel.track(net, x), y, net)
+        self.landings[(channel, net)].append(snap(x))
 
     def twisted_track(self, channel, net, xs):
         left_y, right_y = channel.twisted[net]
@@ -693,7 +729,7 @@ class Router:
                 if pin_y is None or pin_y > y:
                     self.drawing.via2(x, y, net)
                 if pin_y is not None:
-                    self.stub(x, pin_y, y, net)
+                    self.stub(x, pin_y, y, net, channel.pads_up)
             channel.spans = getattr(channel, "spans", {})
             if net in channel.twisted:
                 self.twisted_track(channel, net, sorted({x for x, _ in ends}))
@@ -705,7 +741,8 @@ class Router:
                 left, right = -max(-left, right), max(-left, right)
             if right - left < STUB_MIN:
                 middle = (left + right) / 2
-                left, right = middle - STUB_MIN / 2, middle + STUB_MIN / 2
+                left = snap(middle - STUB_MIN / 2)
+                right = left + STUB_MIN
             self.drawing.shape(METAL3, box(left, y - WIRE / 2, right, y + WIRE / 2), net)
             channel.spans[net] = (left, right)
         # the crossing of each twisted pair, the first net jumping on Metal2 and the second on Metal4
@@ -714,13 +751,6 @@ class Router:
             for first, second in zip(names[::2], names[1::2]):
                 self.crossing(channel, first, METAL2, self.drawing.via2)
                 self.crossing(channel, second, METAL4, self.drawing.via3)
-        # shields: full tracks between the risers of their net
-        for (channel, net, y), xs in self.shield_ends.items():
-            if len(xs) < 2:
-                raise LayoutError(f"a shield of {net} in channel {channel.name} has a single riser")
-            for x in xs:
-                self.drawing.via2(x, y, net)
-            self.drawing.shape(METAL3, box(min(xs) - 0.145, y - WIRE / 2, max(xs) + 0.145, y + WIRE / 2), net)
 
 
 def link(drawing, item):
@@ -735,6 +765,19 @@ def link(drawing, item):
     middle = (bottom + top) / 2
     left, right = sorted([one, other], key=lambda shape: shape.left)
     drawing.shape(METAL1, box(left.left, middle - 0.08, right.right, middle + 0.08), net)
+
+
+def gate_link(drawing, gate, other):
+    """Metal2 from a gate's Via1 to the Via1 at the front of a neighbour's drain, over the strip between."""
+    point = gate.gate_point()
+    strip = other.strip("d")
+    x = strip.center().x
+    y = strip.top - 0.145 if gate.face == 1 else strip.bottom + 0.145
+    net = other.nets["d"]
+    if gate.nets["g"] != net:
+        raise LayoutError(f"a gate link joins {gate.nets['g']} of {gate.name} to {net} of {other.name}")
+    drawing.shape(METAL2, box(point.x, point.y - WIRE / 2, x, point.y + WIRE / 2).enlarged(0.145, 0), net)
+    drawing.shape(METAL2, box(x - WIRE / 2, y, x + WIRE / 2, point.y).enlarged(0, 0.1), net)
 
 
 # checks of the drawing's own wiring, ahead of the kit's deck
@@ -771,6 +814,12 @@ def check_wiring(drawing):
 # floorplan
 
 RESISTOR_PITCH = 1.40     # Sal.b between the SalBlock of neighbouring rhigh bodies
+RESISTOR_MARGIN = 0.32    # from the widest row beside the gate resistors to their PCell's edge (pSD.b, EXTB.c)
+CENTRE_GAP = 0.86         # between the pair's inner drain strips, whose pins stay clear of a twisted crossing
+HOP = 0.60                # where gaten steps between its tracks, either side of gatep's crossing on the axis
+MIDDLE_GAP = 2.0          # between the cascodes, whose vdd gate stubs would pass the latch pair's crossing
+                          # closer on its Metal4 side and unbalance latchp and latchn
+TOP_GAP = 0.8             # either side of xtop, whose gate contact on one side couples to one reset drain
 BIAS_SEGMENT = 25.0       # longest straight piece of the bias resistor
 EDGE_MARGIN = 0.80        # from the widest row to the first riser on each side
 BANK_GAP = 0.60           # from the resistor bank to the channel over it
@@ -782,18 +831,20 @@ MIRROR = {"xsetn": "xclearn", "xsetp": "xclearp", "xholdp": "xholdn", "xlatchnp"
           "xoutpp": "xoutnp", "xinp": "xinn", "xgatep": "xgaten"}
 
 # tracks of each channel, bottom to top; nets joined by | share a height, one on each side of the axis,
-# ~ marks a shield, a full-width track of that net between its risers, and a^b a twisted pair on that
-# height and the next (left empty): a low on the left half and high on the right, b the other way
+# and a^b is a twisted pair on that height and the next (left empty): a low on the left half and high on
+# the right, b the other way. An empty track keeps a sensitive net off its neighbours, since two tracks at
+# the least pitch couple by about 0.18 fF/um. The quad channel holds only the gate wiring's two heights.
 TRACKS = {
-    "bank": ["vss", "biasn", "vdd", "common", "clke"],
-    "pair_low": ["gatep^gaten", "", "vss", "drainp^drainn", "", "common"],
-    "pair_high": ["gatep|gaten", "common", "vss", "drainp|drainn"],
-    "second": ["firstp|firstn", "vss", "latchp^latchn", "", "setb|clearb", "clk", "clkb", "clke", "vdd"],
+    "bank": ["vss", "biasn", "vdd", "clke"],
+    "pair_low": ["vss", "", "common", "", "drainp^drainn", ""],
+    "quad": ["gate.low", "", "", "", "gate.high"],
+    "pair_high": ["drainp|drainn", "", "vss"],
+    "second": ["firstp|firstn", "", "vss", "latchp^latchn", "", "setb|clearb", "clk", "clkb", "clke", "vdd"],
     "latch": ["vdd", "outp|outn", "state^stateb", "", "setb|clearb", "vss"],
 }
 
 # nets that serve both halves, whose tracks are drawn symmetric about the axis
-CENTRED = {"common", "clke", "clkb", "vdd", "vss"}
+CENTRED = {"clke", "clkb", "vdd", "vss"}
 
 # risers beyond the ends of the rows they pass, net on the left and on the right, with the channels each
 # joins; the first ones stand innermost
@@ -815,6 +866,7 @@ class Floorplan:
         self.drawing = drawing
         self.devices = devices
         self.links = []
+        self.gate_links = []
         self.count = 0
 
     def serial(self):
@@ -840,7 +892,7 @@ class Floorplan:
     def dummy(self, name, flip=False):
         device = self.devices[name]
         part = Mos(self.drawing, device, width=device.w / 2, nets={"d": "vss", "g": "vss", "s": "vss"},
-                   name=f"dummy.{self.serial()}")
+                   name=f"dummy.{self.serial()}", gate="back", tied=True, front=("s",))
         part.flip = flip
         return part
 
@@ -863,37 +915,43 @@ class Floorplan:
         return [left for left, _ in pairs] + list(centre) + [right for _, right in reversed(pairs)]
 
     def rows(self):
-        # tail current source, its switch and the bias diode, over the resistor bank
-        tail = self.mos("xtail", front=("g", "s"))
-        switch = self.mos("xswitch", flip=True, drain="left", front=("d", "g"), back=("d",))
-        self.link(tail, "d", switch, "s")
-        source = Row("tail", -1, [self.tap("ptap1"), self.mos("xbiasdiode", drain="left"), tail, switch,
+        # tail current source, its switch and the bias diode, over the resistor bank; the switch stands near
+        # the axis, and common rises through its drain from the bleed device below
+        tail = self.mos("xtail", drain="left", front=("g", "s"), gate="top")
+        switch = self.mos("xswitch", drain="left", front=("g",), back=("d",))
+        self.link(switch, "s", tail, "d")
+        source = Row("tail", -1, [self.tap("ptap1"), self.mos("xbiasdiode", drain="left", gate="top"), switch, tail,
                                   self.tap("ptap1")])
 
-        # input pair as a cross-quad: B A over A B seen from below, dummies at both ends; sources and gate
-        # contacts face the axis, so each gate contact sits beside common rather than beside a drain
+        # input pair as a cross-quad, N P over P N seen from below, dummies at both ends; each row faces its
+        # own channel with the drains toward the axis, and the gate contacts sit on the poly's far end, so the
+        # gate wiring has the quad channel between the rows to itself
         def quad_row(name, face, left, right):
-            return Row(name, face, [Gap(WIRE, "riser.gatep"), Gap(WIRE, "riser.drainp"), self.dummy("xinp"),
-                                    self.half(left, flip=True), Gap(1.0, "riser.common"),
-                                    self.half(right), self.dummy("xinp", flip=True),
-                                    Gap(WIRE, "riser.drainn"), Gap(WIRE, "riser.gaten")])
+            options = dict(drain="left", front=("d", "s"), gate="back")
+            return Row(name, face, [self.dummy("xinp"), self.half(left, flip=True, **options),
+                                    Gap(CENTRE_GAP, "centre"), self.half(right, **options),
+                                    self.dummy("xinp", flip=True)])
         pair_low = quad_row("pair_low", -1, "xinn", "xinp")
         pair_high = quad_row("pair_high", 1, "xinp", "xinn")
 
         # second stage: pull-downs and cascodes facing up, pull-ups facing down with top on a rail behind
-        # them, and the clock buffer at both ends, each of its devices drawn as two mirrored halves
-        hold = self.pair("xholdp")
-        latch_n = self.pair("xlatchnp", flip=True, front=("g", "s"))
-        for first, second in zip(hold, latch_n):
+        # them, and the clock buffer at both ends, each of its devices drawn as two mirrored halves. The
+        # hold device's gate joins the cascode's drain beside it, so the integrating node reaches the
+        # channel once, and the reset device's drain faces the axis, away from its gate.
+        latch_n = self.pair("xlatchnp", front=("g", "s"))
+        hold = self.pair("xholdp", drain="left", front=("d",), back=("s",), gate="top")
+        cascode = self.pair("xcasp", flip=True, front=("d", "g"), back=("s",))
+        for first, second, third in zip(latch_n, hold, cascode):
             self.link(first, "d", second, "d")
+            self.gate_links.append((second, third))
         second_low = Row("second_low", 1, self.symmetric(
-            [self.taps("ptap1"), self.halves("xclkbn"), self.halves("xclken"), self.pair("xsetn"), hold, latch_n,
-             self.pair("xcasp", drain="left", front=("d", "g"), back=("s",))], [Gap(1.0, "middle")]))
+            [self.taps("ptap1"), self.halves("xclkbn"), self.halves("xclken"), self.pair("xsetn"), latch_n, hold,
+             cascode], [Gap(MIDDLE_GAP, "middle")]))
         latch_p = self.pair("xlatchpp", front=("d", "g"))
         top = self.mos("xtop", front=("g", "s"))
         second_high = Row("second_high", -1, self.symmetric(
             [self.taps("ntap1"), self.halves("xclkbp"), self.halves("xclkep"), self.pair("xsetp"),
-             latch_p, self.pair("xresp", drain="left")], [Gap(0.4, "left"), top, Gap(0.4, "right")]),
+             latch_p, self.pair("xresp")], [Gap(TOP_GAP, "left"), top, Gap(TOP_GAP, "right")]),
             rail=("top", [(latch_p[0], "s"), (top, "d"), (latch_p[1], "s")]))
 
         # set-reset latch and output drivers; the set devices stand outermost, over the set inverters
@@ -909,55 +967,105 @@ class Floorplan:
         latch_low = Row("latch_low", -1, self.symmetric(
             [self.taps("ptap1"), state_n[0], state_n[1], self.pair("xoutpn")], [Gap(1.0, "middle")]))
 
+        # the gate tracks lie level with the gate contacts at the backs of the pair's rows, so the upper row's
+        # pins keep their pads on the far side
         channels = {name: Channel(name, tracks) for name, tracks in TRACKS.items()}
-        stack = [channels["bank"], source, channels["pair_low"], pair_low, pair_high, channels["pair_high"],
-                 second_low, channels["second"], second_high, latch_high, channels["latch"], latch_low]
+        channels["quad"].margin = -(Mos.END_REACH - Mos.END_VIA)
+        channels["pair_high"].pads_up = True
+        stack = [channels["bank"], source, channels["pair_low"], pair_low, channels["quad"], pair_high,
+                 channels["pair_high"], second_low, channels["second"], second_high, latch_high, channels["latch"],
+                 latch_low]
         return stack, channels
 
 
-def resistor_bank(drawing, devices, router, channels, quad_x):
-    """Gate resistors with a dummy on each side, mirror images about the axis, the bleed device upright
-    between them and the bias resistor on the left, all hanging under the bank channel."""
-    bank = channels["bank"]
-    top = bank.bottom - BANK_GAP
-
-    bleed = Upright(drawing, devices["xbleed"])
-    bleed.shift = db.DVector(snap(-bleed.footprint_box.center().x), snap(top - bleed.footprint(drawing).top))
-    bleed.place(drawing)
-    for pin in bleed.pins():
-        router.pin(bank, pin.net, pin.x, pin.y)
-    half = max(abs(x) for x in ((bleed.transform() * bleed.footprint(drawing)).left,
-                                (bleed.transform() * bleed.footprint(drawing)).right))
-
-    # the gate resistor stands under the pair's gate riser, unless that would crowd the bleed device
+def gate_resistors(drawing, devices, router, channels, rows):
+    """Gate resistors, mirror images about the axis, hanging right beside the tail and pair rows with the
+    gate end on the upper gate track and a dummy outside each. Returns the gate ends and the outer edge."""
+    y = channels["quad"].y["gate.high"]
+    reach = 0.0
+    for row in rows:
+        if row.name in ("tail", "pair_low", "pair_high"):
+            for part in row.all_parts():
+                placed = part.transform() * part.footprint(drawing)
+                reach = max(reach, -placed.left, placed.right)
     gate = devices["xgatep"]
-    centre = max(abs(quad_x), snap(half + 0.6 + 1.5 * RESISTOR_PITCH))
-    resistors = []
+    outline = Resistor(drawing, gate.w, gate.l, "low", "high", "outline").cell.dbbox()
+    centre = snap(reach + outline.width() / 2 + RESISTOR_MARGIN)
+
+    ends = {}
     for side, name in ((-1, "xgatep"), (1, "xgaten")):
         device = devices[name]
-        for offset, low, high in ((-1, "vss", "vss"), (0, device.nodes[0], device.nodes[1]), (1, "vss", "vss")):
+        for offset, low, high in ((0, device.nodes[0], device.nodes[1]), (1, "vss", "vss")):
             part = Resistor(drawing, gate.w, gate.l, low, high, f"{name}.{offset}")
             head = part.heads["high"]
             part.flip = side < 0
             x = side * snap(centre + offset * RESISTOR_PITCH)
             part.shift = db.DVector(snap(x - (head.center().x if side > 0 else -head.center().x)),
-                                    snap(top - 0.5 - head.top))
+                                    snap(y - head.center().y))
             part.place(drawing)
-            resistors.append(part)
-    for part in resistors:
-        low, high = part.head("low"), part.head("high")
-        drawing.via1(high.center().x, high.center().y, part.nets["high"])
-        if part.nets["high"] == "vss":
-            # dummy: both heads on vss through a strap along the body
-            drawing.via1(low.center().x, low.center().y, "vss")
-            router.strap(low.center().x, low.center().y, high.center().y, "vss")
-            router.pin(bank, "vss", high.center().x, high.center().y)
+            low_end, high_end = part.head("low").center(), part.head("high").center()
+            drawing.via1(high_end.x, high_end.y, high)
+            if high == "vss":
+                # dummy: both heads on vss through a strap along the body, which meets the vss track it passes
+                drawing.via1(low_end.x, low_end.y, "vss")
+                router.strap(low_end.x, low_end.y, high_end.y, "vss")
+                router.pin(channels["pair_low"], "vss", high_end.x, None)
+            else:
+                ends[high] = high_end
+                drawing.label(METAL1, low, low_end.x, low_end.y)
+    return ends, centre + 1.5 * RESISTOR_PITCH
+
+
+def quad_gates(drawing, channel, rows, ends):
+    """Gate wiring between the pair's rows, on Metal2 level with the gate contacts: a gate in the row below
+    takes the lower track and one above the upper, so each net changes track at the axis. gatep steps
+    down on Metal2 on the axis, gaten steps up around it on Metal3. Of the ways tried, this one left the
+    smallest systematic offset."""
+    low, high = channel.y["gate.low"], channel.y["gate.high"]
+    middle = snap((low + high) / 2)
+    gates = defaultdict(list)
+    for row in rows:
+        if row.name in ("pair_low", "pair_high"):
+            for part in row.all_parts():
+                if isinstance(part, Mos) and part.nets["g"] in ends:
+                    point = part.gate_point()
+                    if min(abs(point.y - low), abs(point.y - high)) > 1e-6:
+                        raise LayoutError(f"the gate contact of {part.name} is off the gate tracks")
+                    gates[part.nets["g"]].append(point.x)
+    for net, end in ends.items():
+        if abs(end.y - high) > 1e-6:
+            raise LayoutError(f"the {net} resistor's gate end is off the upper gate track")
+
+    half = WIRE / 2
+    drawing.shape(METAL2, box(ends["gatep"].x - 0.145, high - half, half, high + half), "gatep")
+    drawing.shape(METAL2, box(-half, low - half, half, high + half), "gatep")
+    drawing.shape(METAL2, box(-half, low - half, max(gates["gatep"]) + 0.145, low + half), "gatep")
+    drawing.shape(METAL2, box(min(gates["gaten"]) - 0.145, low - half, -HOP + 0.145, low + half), "gaten")
+    drawing.shape(METAL2, box(HOP - 0.145, high - half, ends["gaten"].x + 0.145, high + half), "gaten")
+    drawing.via2(-HOP, low, "gaten")
+    drawing.via2(HOP, high, "gaten")
+    drawing.shape(METAL3, box(-HOP - half, low - 0.145, -HOP + half, middle + half), "gaten")
+    drawing.shape(METAL3, box(-HOP - half, middle - half, HOP + half, middle + half), "gaten")
+    drawing.shape(METAL3, box(HOP - half, middle - half, HOP + half, high + 0.145), "gaten")
+
+
+def resistor_bank(drawing, devices, router, channels, outer, switch_x):
+    """The bleed device upright under the switch and the bias resistor on the left, beyond the gate
+    resistors, hanging under the bank channel."""
+    bank = channels["bank"]
+    top = bank.bottom - BANK_GAP
+
+    # the bleed device's drain stands right under the switch's drain, and common rises from it on Metal4 past
+    # the bank channel and the switch to the channel over the tail row
+    bleed = Upright(drawing, devices["xbleed"])
+    drain = next(pin for pin in bleed.pins() if pin.net == bleed.nets["d"])
+    bleed.shift = db.DVector(snap(switch_x - drain.x), snap(top - bleed.footprint(drawing).top))
+    bleed.place(drawing)
+    for pin in bleed.pins():
+        if pin.net == bleed.nets["d"]:
+            router.rise(pin.net, pin.x, pin.y, [channels["pair_low"]])
         else:
-            # the gate end rises on Metal4 straight through both channels of the pair; the input end is the port
-            router.rise(part.nets["high"], high.center().x, high.center().y,
-                        [channels["pair_low"], channels["pair_high"]])
-            drawing.label(METAL1, part.nets["low"], low.center().x, low.center().y)
-    outer = centre + 1.5 * RESISTOR_PITCH
+            router.pin(bank, pin.net, pin.x, pin.y)
 
     # bias resistor on the left, cut into an even number of straight pieces in series, ends on the top heads
     bias = devices["xbiasres"]
@@ -996,30 +1104,35 @@ def build():
     router = Router(drawing)
 
     # parts, their pins and links
+    sources = []
     for row in rows:
         front, back = channels_of(stack, row)
         for part in row.all_parts():
             part.place(drawing)
             for pin in part.pins():
+                if row.name == "pair_high" and pin.net == "common":
+                    # the upper pair's sources reach common straight down over the lower pair's
+                    sources.append(pin)
+                    continue
                 router.pin(front if pin.side == "front" else back, pin.net, pin.x, pin.y)
     for item in plan.links:
         link(drawing, item)
+    for gate, strip in plan.gate_links:
+        gate_link(drawing, gate, strip)
     for row in rows:
         row.draw_rail(drawing)
 
-    def gap_x(row_name, gap_name):
-        row = next(row for row in rows if row.name == row_name)
-        part = row.part(gap_name)
-        return (part.transform() * db.DPoint(part.width / 2, 0)).x
-
-    # risers through the input pair's rows
-    for name in ("drainp", "common", "drainn"):
-        low, high = gap_x("pair_low", f"riser.{name}"), gap_x("pair_high", f"riser.{name}")
-        if abs(low - high) > 1e-6:
-            raise LayoutError(f"the {name} riser is not at one x in both rows of the pair")
-        router.riser(name, snap(low), [channels["pair_low"], channels["pair_high"]])
-
-    resistor_bank(drawing, devices, router, channels, gap_x("pair_low", "riser.gatep"))
+    # the drains rise from the lower pair row's channel to the upper one over the upper drain strips, on
+    # Metal4 over the gate tracks, and common from there over the source strips of both rows
+    for part in next(row for row in rows if row.name == "pair_high").all_parts():
+        if isinstance(part, Mos) and part.nets["d"] in ("drainp", "drainn"):
+            router.lift(part.nets["d"], part.strip("d").center().x, [channels["pair_low"], channels["pair_high"]])
+    for pin in sources:
+        router.drop(pin.net, pin.x, pin.y, channels["pair_low"])
+    ends, outer = gate_resistors(drawing, devices, router, channels, rows)
+    quad_gates(drawing, channels["quad"], rows, ends)
+    switch = next(part for row in rows for part in row.all_parts() if part.name == "xswitch")
+    resistor_bank(drawing, devices, router, channels, outer, switch.strip("d").center().x)
 
     # risers beyond the rows they pass, outward of any earlier riser whose height they share
     taken = {-1: [], 1: []}

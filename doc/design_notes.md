@@ -303,8 +303,8 @@ and the crossings run gives 1.528 V there, on the switch from drain to gate as t
 tracks, one net a height. Each track then had different neighbours, and the extraction put 59 aF
 more on the upper one (the sign followed the height when the two were swapped). The pair now twists
 at the axis: each net runs low on its own half and high on the other, and the only difference left
-is the short jumper at the crossing, one net on Metal2 and the other on Metal4. latchp and latchn
-now differ by about 13 aF, firstp and firstn by about 1 aF.
+is the short jumper at the crossing, one net on Metal2 and the other on Metal4. With the layout as
+it now stands, latchp and latchn differ by about 10 aF and firstp and firstn by about 4 aF.
 
 **Clock nets across the whole cell.** With the clock buffer at one end of the output rows and clke
 and clkb on risers at both edges, clke carried 49 fF and clkb 32 fF of wiring, and the extracted
@@ -323,14 +323,54 @@ without contacts.
 only, and LVS refuses a terminal that reaches its net through the substrate. The tap's metal now
 has its own pin to the vss track.
 
-**Noise below its floor after extraction (open).** The comparator_noise bench gives 0.86, 0.74 and
-0.97 mV at tt, slow and fast on the extracted netlist, against 1.20, 1.05 and 1.33 mV on the
-schematic without wire loads, and the limit is at least 1.0 mV. Adding the extracted wiring to the
-schematic one group at a time at tt showed where it goes: 4.9 fF on each gate node costs 0.15 mV,
-3.6 fF on each integrating node 0.11 mV, the drains 0.06 mV, the latch nodes and common 0.04 mV
-each. At slow the schematic is only 0.05 mV above the floor, so the wiring of any drawn layout takes
-it below. The noise has to come from the circuit, for example a longer gate resistor, rather than
-from a shorter route.
+**Wiring on the gate and integrating nodes.** The first drawn layout put 4.85 fF of wiring on each
+gate node, 3.56 fF on firstp and firstn, 6.4 fF on the drains and 8.4 fF on common, and the
+extracted noise was 0.86, 0.74 and 0.97 mV at tt, slow and fast against the 1.0 mV floor. Splitting
+the nets at their vias and extracting each piece showed where it went. The gate lines ran about
+12 um on Metal4 from the resistor bank up through five full-width supply tracks, and every channel
+packed its tracks at the least pitch, where Magic's sidewall model gives about 0.18 fF/um between
+two neighbours. The layout now keeps that wiring local:
+
+- The pair's rows face their own channels and take their gate contacts on the far end of the poly,
+  so the channel between the rows holds nothing but the gate wiring, level with the contacts on
+  Metal2. The gate resistors hang right beside the tail and pair rows with their gate end on the
+  gate track, about 3.5 um from the nearer gate.
+- The drains rise on Metal4 over the upper drain strips and cross as a twisted pair in the lower
+  channel; common goes down over the source strips, and the bleed device stands under the switch so
+  common reaches it in a straight line.
+- The hold device sits beside the cascode with its gate joined to the cascode's drain on Metal2, so
+  the integrating node reaches its channel once, and empty tracks keep it, common and the drains
+  off their neighbours.
+
+`make layout-check` now gives 1.56 and 1.62 fF on gatep and gaten, 1.70 fF on firstp and firstn,
+2.28 and 2.24 fF on the drains and 4.1 fF on common. The core is 32.8 x 55.6 um.
+
+**Systematic offset from the crossings.** The first cut of that layout had the drains on two
+separate tracks, one of them next to common, so drainn carried 0.2 fF more than drainp, and gatep
+stepped between its tracks on Metal3 beside the drain risers. The nominal trip point at tt was
+0.75 mV on the extracted netlist (comparator_offset, no mismatch), against -0.14 mV before. With the
+drains twisted it was 0.22 mV. Stepping gatep on Metal2 and gaten around it on Metal3, with the
+drain risers moved off the axis, brought it to -0.001, -0.013 and -0.043 mV at tt, slow and fast.
+gatep and gaten still differ by about 56 aF, since mirror images that cross cannot be drawn alike.
+
+**The cascodes' gate stubs unbalanced the latch.** Once the cascodes turned their gate contacts
+toward the axis, their vdd stubs passed the latch pair's crossing on its Metal4 side only, and latchp
+and latchn differed by 103 aF, over the 20 aF limit. A 2 um gap between the cascodes brought it to
+6 aF.
+
+**Dummy gates on the gate tracks.** The pair's dummies first kept their gate Via1, which lands on
+the gate tracks once those run over the rows' backs, and LVS found gatep and gaten on vss. A tied
+dummy now has no Via1, its gate being joined to both strips on Metal1.
+
+**Gate resistors beside the tail row.** With the resistors 0.7 um from the tail row, the kit's deck
+found pSD.b and EXTB.c at the tail row's taps. The script now places them from the PCell's outline,
+0.32 um clear of the widest row.
+
+**Noise below its floor after extraction (open).** With the wiring above, the comparator_noise bench
+gives 1.05, 0.91 and 1.18 mV at tt, slow and fast on the extracted netlist (one `signoff sim` run at
+each corner), against 1.20, 1.05 and 1.33 mV on the schematic without wire loads. Slow is still under
+the 1.0 mV floor, and even the schematic with no wiring is only 0.05 mV above it, so the rest has to
+come from the circuit, for example a longer gate resistor, rather than from a shorter route.
 
 ## The loop bench's operating point on the extracted comparator
 
