@@ -336,7 +336,9 @@ def conversion_body(run, sequencer, input_source, n_delay, conversions, probes):
             + f".model to_analog dac_bridge out_low=0 out_high={run.vdd} out_undef={run.vdd / 2} t_rise=0.1n t_fall=0.1n\n"
             + "".join(f"x{name}_driver {name} {name}_logic vlogic 0 sg13g2_inv_1\n" for name in SEQUENCER_OUTPUTS)
             + core_instance() + decision_loads()
-            + f".save {' '.join(probes)}\n.tran 0.1n {stop:.6g} 0 2n\n"
+            # The run starts from rest (uic) inside the sequencer's reset: with the extracted comparator
+            # the operating point of the floating boot and well nodes did not converge.
+            + f".save {' '.join(probes)}\n.tran 0.1n {stop:.6g} 0 2n uic\n"
             + f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt {' '.join(probes)}\n.endc\n")
 
 

@@ -223,21 +223,23 @@ Review of the first cut
      - serious
      - Comparator noise was 2.7 times under its floor (0.376 mV at slow), because the gain and the
        integrating node were too large for the pair's own noise.
-     - rhigh resistors in series with the gates, whose RC is near the integration time, a 0.49 um2
-       pair and a biased current-source tail. The bench averages the spectrum over the window (second
-       reading, case 2).
-     - comparator_noise at every corner: 1.03, 1.17 and 1.30 mV at slow, tt and fast on the
-       schematic. The extracted figure is in the comparator's own configuration once the layout is
-       in (see C12).
+     - rhigh resistors in series with the gates, whose RC is near the integration time, and a
+       biased current-source tail. The bench averages the spectrum over the window (second reading,
+       case 2). A 0.49 um2 pair reached 1.03 mV at slow on the schematic but 12.8 mV of offset at tt
+       once drawn, so the pair is now 1 um2.
+     - comparator_noise at every corner, extracted: 0.77, 0.87 and 0.96 mV at slow, tt and fast.
+       *Still missed*; it stands in signoff/pending with three recorded attempts and the bound that
+       ties the resistor's noise to the pair's offset (design notes).
    * - C10
      - serious
      - offset_shift took the sigma of a range, which is never negative, and ran at 27 C only.
      - Two signed shifts (highest less start, final less start), the sigma of each, at every
        corner. The offset is also judged at slow and fast over the same 40 seeds.
      - comparator_offset: our rows offset_shift_highest, offset_shift_final and
-       comparator_offset_corners. The shifts, and the offset at fast, miss
-       after three recorded attempts and stand in signoff/pending with their figures. The model part is *not covered
-       yet*, because the model is not built.
+       comparator_offset_corners, 40 samples, extracted. The offset is 7.0, 9.0 and 15.6 mV at slow,
+       tt and fast, and the highest shift 0.72, 0.66 and 0.53 mV. The shifts and the offset at fast
+       miss after three recorded attempts and stand in signoff/pending with their figures. The model
+       part is *not covered yet*, because the model is not built.
    * - C11
      - serious
      - The table's end counts, half a count in, bias the estimate, and the best bound depends on
@@ -250,7 +252,10 @@ Review of the first cut
        only by the gain, and benches probe inner nets by name.
      - A cross-quad pair with dummies, mirrored integrating and latch nodes, labels on probed nets,
        and an extraction check of the matched nets.
-     - LAYOUT_PLACEHOLDER
+     - make layout-check in CI: firstp and firstn 3.9 aF apart, latchp and latchn 9.9 aF apart on
+       the extraction (limit 20 aF). signoff/comparator.toml: DRC, LVS and the extracted decision
+       time at its corners, SIGNOFF PASS. The benches of signoff/adc.toml simulate the extracted
+       comparator. The layout's planted fault (a substrate tap left out) is caught by kit_rules.
 
 Review of the revised architecture
 ----------------------------------
@@ -269,8 +274,11 @@ Review of the revised architecture
      - A gate resistor alone cannot reach the floor with the 2 um2 pair (0.71 mV at slow in total).
      - A smaller pair and the resistor's RC near the integration time, measured with noise and
        offset together. Noise devices that would have reached the 1.2 mV aim at slow joined the top
-       plates through their common-mode resistors and were dropped (design notes).
-     - comparator_noise and comparator_offset at every corner.
+       plates through their common-mode resistors and were dropped. The resistor's noise is bounded
+       by kT/C of the gate, under a quarter of the pair's own offset, so the offset was put first
+       (design notes).
+     - comparator_noise and comparator_offset at every corner, extracted. The noise is *still
+       missed* (see C9).
    * - R2
      - serious
      - A triode tail lets the pair's current follow the common-mode step, and nominal trip points
@@ -285,7 +293,9 @@ Review of the revised architecture
      - An ABBA pair cannot be mirrored, so firstp and firstn differ by 0.4 to 0.6 fF.
      - A cross-quad pair; the extraction check holds firstp and firstn within 20 aF; dc counts are
        judged against the trip point at the final common mode.
-     - R3_PLACEHOLDER
+     - The cross-quad is drawn (layout/comparator.py), and make layout-check holds firstp and
+       firstn to 3.9 aF in CI. The dc bench's count check against the trip point at the final
+       common mode runs at every corner (row dc_count).
    * - R4
      - serious
      - Least rms error of one count picks the worse end bound.

@@ -30,14 +30,13 @@ the tables from the last run without simulating again.
 
 ## Results
 
-The run below is on the schematic, at 93a6af7. That commit is main at 8059e86 with the sampler's
-gate pulldown split between two cascodes (Mended cases, below), so the comparator is still the
-resized one before its layout, with its common-mode resistors. The first run, at 6552155 with the
-single cascode, gave the same comparator figures, and injection_steps errors within 0.0001 LSB of
-these. Every figure the benches printed is listed, and a failed run is listed with its message. A
-range (from to) is a figure that the bench printed more than once. The nominal comparator offset is
--0.0007 mV at every crossing and the shifts are 0 or -0.006 mV, the resolution of the bisection. No
-row judges them here, because the offset rows are sigmas over 40 mismatch samples.
+The run below is on the extracted comparator (the configuration's layout key) and the schematic of
+the other blocks, at 433ffe1 with only signoff/pending changed, so the comparator is the one with
+the 1 um2 pair and the shortened wiring. Every block works at every crossing and every row is met
+apart from comparator_noise, which misses its 1.0 mV floor at each crossing as at the corners and
+stands in signoff/pending. Every figure the benches printed is listed, and a failed run is listed
+with its message. A range (from to) is a figure that the bench printed more than once. No row judges
+the nominal comparator offset here, because the offset rows are sigmas over 40 mismatch samples.
 
 <!-- begin: written by make crossings (tools/crossings.py) -->
 
@@ -45,22 +44,22 @@ row judges them here, because the offset rows are sigmas over 40 mismatch sample
 
 | Crossing | MOS | Resistors and capacitors | vdd and vref | Temperature | Started | Exit status |
 |---|---|---|---|---|---|---|
-| ss_wcs_1v32_cold | ss | wcs and wcs | 1.32 V and 1.32 V | -40 C | 2026-12-24 16:49 UTC | 1 |
-| ff_bcs_1v08_hot | ff | bcs and bcs | 1.08 V and 1.08 V | 85 C | 2026-12-24 16:51 UTC | 1 |
-| ss_bcs_1v08_cold | ss | bcs and bcs | 1.08 V and 1.08 V | -40 C | 2026-12-24 16:53 UTC | 1 |
-| ff_wcs_1v32_hot | ff | wcs and wcs | 1.32 V and 1.32 V | 85 C | 2026-12-24 16:56 UTC | 1 |
+| ss_wcs_1v32_cold | ss | wcs and wcs | 1.32 V and 1.32 V | -40 C | 2026-12-24 20:27 UTC | 1 |
+| ff_bcs_1v08_hot | ff | bcs and bcs | 1.08 V and 1.08 V | 85 C | 2026-12-24 20:30 UTC | 1 |
+| ss_bcs_1v08_cold | ss | bcs and bcs | 1.08 V and 1.08 V | -40 C | 2026-12-24 20:32 UTC | 1 |
+| ff_wcs_1v32_hot | ff | wcs and wcs | 1.32 V and 1.32 V | 85 C | 2026-12-24 20:34 UTC | 1 |
 
-Commits: 93a6af72b27810473876dde4c8e139fda842b44c.
+Commits: 433ffe13a962eb40db36a1ea9315ebd5ccbbcdb2, 433ffe13a962eb40db36a1ea9315ebd5ccbbcdb2 with local changes.
 
-Views: Schematic of sg13g2_inv_1, sampler, sg13g2_inv_16, sg13g2_buf_1, dac_drivers and 2 more.
+Views: Schematic of sg13g2_inv_1, sampler, sg13g2_inv_16, sg13g2_buf_1, dac_drivers and 1 more.
 
 Commands:
 
 ```
-signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ss_wcs_1v32_cold --samples 0 -j 2 --out build/crossings/ss_wcs_1v32_cold
-signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ff_bcs_1v08_hot --samples 0 -j 2 --out build/crossings/ff_bcs_1v08_hot
-signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ss_bcs_1v08_cold --samples 0 -j 2 --out build/crossings/ss_bcs_1v08_cold
-signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ff_wcs_1v32_hot --samples 0 -j 2 --out build/crossings/ff_wcs_1v32_hot
+signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ss_wcs_1v32_cold --samples 0 -j 3 --out build/crossings/ss_wcs_1v32_cold
+signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ff_bcs_1v08_hot --samples 0 -j 3 --out build/crossings/ff_bcs_1v08_hot
+signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ss_bcs_1v08_cold --samples 0 -j 3 --out build/crossings/ss_bcs_1v08_cold
+signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ff_wcs_1v32_hot --samples 0 -j 3 --out build/crossings/ff_wcs_1v32_hot
 ```
 
 ### Rows
@@ -68,12 +67,12 @@ signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_s
 | Row | Figure | Limit | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|---|---|
 | startup | startup.boost_cycles | at most 2 | 0 samples, met | 0 samples, met | 0 samples, met | 0 samples, met |
-| decision_time | comparator_delay.decision_ns | at most 5 | 2.0068 ns, met | 2.134 ns, met | 2.6003 ns, met | 2.0488 ns, met |
-| comparator_noise | comparator_noise.noise_mv | at least 1, at most 3 | 1.1314 mV rms, met | 1.1956 mV rms, met | 1.0619 mV rms, met | 1.2607 mV rms, met |
-| dac_settling | dac_settling.error_lsb | at most 0.5 | **not measured** | **not measured** | **not measured** | **not measured** |
-| capture_hold | comparator_delay.hold_ns | at least 0.5 | 9.4702 ns, met | 9.6326 ns, met | 9.701 ns, met | 9.5725 ns, met |
-| dac_settling_corners | dac_settling.error_lsb | at most 0.5 | **not measured** | **not measured** | **not measured** | **not measured** |
-| injection_steps | injection_steps.error_lsb | at most 0.125 | 0.083119 LSB, met | **0.17048 LSB, missed** | **0.13657 LSB, missed** | 0.10627 LSB, met |
+| decision_time | comparator_delay.decision_ns | at most 5 | 2.6134 ns, met | 2.682 ns, met | 3.7789 ns, met | 2.3179 ns, met |
+| comparator_noise | comparator_noise.noise_mv | at least 1, at most 3 | **0.77687 mV rms, missed** | **0.95472 mV rms, missed** | **0.74169 mV rms, missed** | **0.98206 mV rms, missed** |
+| dac_settling | dac_settling.error_lsb | at most 0.5 | 0.005756 LSB, met | 0.00768 LSB, met | 0.0064948 LSB, met | 0.0053915 LSB, met |
+| capture_hold | comparator_delay.hold_ns | at least 0.5 | 9.921 ns, met | 10.015 ns, met | 10.537 ns, met | 9.8002 ns, met |
+| dac_settling_corners | dac_settling.error_lsb | at most 0.5 | 0.005756 LSB, met | 0.00768 LSB, met | 0.0064948 LSB, met | 0.0053915 LSB, met |
+| injection_steps | injection_steps.error_lsb | at most 0.125 | 0.0032584 LSB, met | 0.0052095 LSB, met | 0.0052057 LSB, met | 0.0031391 LSB, met |
 | sampler_terminal_voltage | sampler_stress.sampler_terminal_v | at most 1.65 | 1.528 V, met | 1.1937 V, met | 1.2089 V, met | 1.4939 V, met |
 | track_time_constant | sampler_stress.track_tau_ns | at most 3 | 1.5361 ns, met | 1.9139 ns, met | 2.1567 ns, met | 1.6911 ns, met |
 
@@ -115,71 +114,82 @@ Rows over mismatch samples, left out by --samples 0: decision_time_mismatch, com
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| (none) | failed | failed | failed | failed |
-
-At ss_wcs_1v32_cold the run failed: ngspice: error: step sizes 387.55 and 240.246 LSB are off; see build/crossings/ss_wcs_1v32_cold/spec/dac_settling/ss_wcs_1v32_cold/run.log
-
-At ff_bcs_1v08_hot the run failed: ngspice: error: step sizes 215.36 and 163.257 LSB are off; see build/crossings/ff_bcs_1v08_hot/spec/dac_settling/ff_bcs_1v08_hot/run.log
-
-At ss_bcs_1v08_cold the run failed: ngspice: error: step sizes 275.604 and 197.145 LSB are off; see build/crossings/ss_bcs_1v08_cold/spec/dac_settling/ss_bcs_1v08_cold/run.log
-
-At ff_wcs_1v32_hot the run failed: ngspice: error: step sizes 348.202 and 228.306 LSB are off; see build/crossings/ff_wcs_1v32_hot/spec/dac_settling/ff_wcs_1v32_hot/run.log
+| full_edge | 1.3011e-07 | 1.3011e-07 | 1.3014e-07 | 1.301e-07 |
+| full_early | 0.65409 | 0.53426 | 0.53415 | 0.65421 |
+| full_settled | 0.65408 | 0.53425 | 0.53414 | 0.65419 |
+| full_before | -0.65412 | -0.534 | -0.53416 | -0.65396 |
+| full_late | 0.65408 | 0.53425 | 0.53414 | 0.65419 |
+| full_quiet | 0.65409 | 0.53426 | 0.53415 | 0.6542 |
+| msb_edge | 2.4011e-07 | 2.4011e-07 | 2.4014e-07 | 2.401e-07 |
+| msb_early | -1.5265e-05 | 0.00015701 | 1.767e-05 | 0.00012603 |
+| msb_settled | -4.2551e-07 | 0.00015718 | 1.9219e-05 | 0.00013027 |
+| msb_before | 0.65408 | 0.53425 | 0.53414 | 0.65419 |
+| msb_late | -4.3526e-07 | 0.00015721 | 1.921e-05 | 0.00013028 |
+| msb_quiet | -4.8095e-07 | 0.00015729 | 1.918e-05 | 0.00013031 |
+| fs_step_lsb | 507.42 | 506.43 | 506.45 | 507.4 |
+| msb_step_lsb | 253.7 | 253.2 | 253.21 | 253.7 |
+| error_fs_lsb | 0.0041503 | 0.00768 | 0.0064948 | 0.0053915 |
+| error_msb_lsb | 0.005756 | 7.6705e-05 | 0.00073434 | 0.0016447 |
+| error_lsb | 0.005756 | 0.00768 | 0.0064948 | 0.0053915 |
+| droop_lsb | 0.0029867 | 0.0057363 | 0.0050252 | 0.0045382 |
 
 #### injection_steps
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| before_p | 0.65928 to 1.3118 | 0.53915 to 1.0719 | 0.53745 to 1.07 | 0.65916 to 1.3119 |
-| before_n | 0.6594 to 1.3116 | 0.53928 to 1.0717 | 0.53756 to 1.0697 | 0.65928 to 1.3117 |
-| after_p | 0.65711 to 1.3118 | 0.53772 to 1.0719 | 0.53591 to 1.07 | 0.65709 to 1.3119 |
-| after_n | 0.65723 to 1.3116 | 0.53777 to 1.0717 | 0.53598 to 1.0697 | 0.65721 to 1.3117 |
-| error_lsb | 0.083119 | 0.17048 | 0.13657 | 0.10627 |
-| plus_four_lsb | 0.92556 | 0.84135 | 0.87618 | 0.90456 |
-| minus_four_lsb | -0.91688 | -0.82952 | -0.86343 | -0.89373 |
-| lsb_mv | 2.5476 | 2.0795 | 2.0786 | 2.5483 |
+| before_p | 0.65951 to 1.313 | 0.53946 to 1.073 | 0.53774 to 1.0713 | 0.65943 to 1.3129 |
+| before_n | 0.65951 to 1.313 | 0.53946 to 1.073 | 0.53774 to 1.0713 | 0.65943 to 1.3129 |
+| after_p | 0.65697 to 1.313 | 0.53737 to 1.073 | 0.53565 to 1.0713 | 0.65689 to 1.3129 |
+| after_n | 0.65698 to 1.313 | 0.53738 to 1.073 | 0.53566 to 1.0713 | 0.6569 to 1.3129 |
+| error_lsb | 0.0032584 | 0.0052095 | 0.0052057 | 0.0031391 |
+| plus_four_lsb | 0.99674 | 1.0052 | 1.0052 | 0.99686 |
+| minus_four_lsb | -0.99678 | -1.0052 | -1.0052 | -0.99686 |
+| lsb_mv | 2.5527 | 2.0841 | 2.0842 | 2.5527 |
 
 #### comparator_delay
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| preset_rising | 8.5139e-09 | 6.9443e-06 | 5.5416e-09 | 6.6688e-06 |
+| preset_rising | 8.3772e-09 to 8.3938e-09 | 6.9409e-06 | 5.492e-09 to 5.5085e-09 | 6.6621e-06 to 6.6622e-06 |
 | held_rising | 1.32 | 1.08 | 1.08 | 1.32 |
-| delay_rising | 1.6785e-09 to 2.0068e-09 | 1.9808e-09 to 2.134e-09 | 2.3135e-09 to 2.6003e-09 | 1.8406e-09 to 2.0488e-09 |
-| capture_rising | 2.6049e-08 to 2.605e-08 | 2.6049e-08 | 2.6056e-08 to 2.6057e-08 | 2.6044e-08 |
-| lost_rising | 3.552e-08 to 3.5788e-08 | 3.5682e-08 to 3.5836e-08 | 3.5758e-08 to 3.6067e-08 | 3.5616e-08 to 3.5803e-08 |
-| preset_falling | 8.5143e-09 | 6.9486e-06 to 6.9487e-06 | 5.5417e-09 | 6.6718e-06 to 6.672e-06 |
+| delay_rising | 2.3145e-09 to 2.6134e-09 | 2.463e-09 to 2.682e-09 | 3.4766e-09 to 3.7789e-09 | 2.1044e-09 to 2.315e-09 |
+| capture_rising | 2.6071e-08 to 2.6072e-08 | 2.6072e-08 | 2.6092e-08 | 2.6062e-08 |
+| lost_rising | 3.5993e-08 to 3.6236e-08 | 3.6087e-08 to 3.6259e-08 | 3.6629e-08 to 3.6958e-08 | 3.5862e-08 to 3.6027e-08 |
+| preset_falling | 8.3777e-09 to 8.3945e-09 | 6.9438e-06 to 6.9439e-06 | 5.4933e-09 to 5.5113e-09 | 6.6644e-06 |
 | held_falling | 1.32 | 1.08 | 1.08 | 1.32 |
-| delay_falling | 1.6769e-09 to 2.0046e-09 | 1.98e-09 to 2.1328e-09 | 2.3075e-09 to 2.5966e-09 | 1.8405e-09 to 2.0486e-09 |
-| capture_falling | 2.6049e-08 | 2.6049e-08 | 2.6057e-08 to 2.6058e-08 | 2.6044e-08 |
-| lost_falling | 3.552e-08 to 3.5788e-08 | 3.5682e-08 to 3.5836e-08 | 3.5758e-08 to 3.6067e-08 | 3.5616e-08 to 3.5803e-08 |
-| decision_ns | 2.0068 | 2.134 | 2.6003 | 2.0488 |
-| hold_ns | 9.4702 | 9.6326 | 9.701 | 9.5725 |
+| delay_falling | 2.3023e-09 to 2.6088e-09 | 2.4621e-09 to 2.68e-09 | 3.4555e-09 to 3.7626e-09 | 2.1052e-09 to 2.3179e-09 |
+| capture_falling | 2.6072e-08 | 2.6072e-08 | 2.6092e-08 | 2.6062e-08 |
+| lost_falling | 3.5996e-08 to 3.6239e-08 | 3.609e-08 to 3.6262e-08 | 3.6635e-08 to 3.6964e-08 | 3.5864e-08 to 3.6029e-08 |
+| decision_ns | 2.6134 | 2.682 | 3.7789 | 2.3179 |
+| hold_ns | 9.921 | 10.015 | 10.537 | 9.8002 |
 
 #### comparator_noise
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| integration_start | 1.1116e-09 | 1.1124e-09 | 1.16e-09 | 1.0898e-09 |
-| takeover | 2.2333e-09 | 2.284e-09 | 2.2903e-09 | 2.3737e-09 |
-| start_level | 1.3545 | 1.1221 | 1.1031 | 1.3775 |
-| takeover_level | 0.71004 | 0.57029 | 0.55683 | 0.71801 |
-| integration_ns | 1.1217 | 1.1717 | 1.1303 | 1.2838 |
-| noise_mv | 1.1314 | 1.1956 | 1.0619 | 1.2607 |
+| integration_start | 1.3878e-09 | 1.3797e-09 | 1.6311e-09 | 1.2804e-09 |
+| takeover | 2.4462e-09 | 2.3215e-09 | 2.7078e-09 | 2.3038e-09 |
+| start_level | 1.3325 | 1.0965 | 1.0872 | 1.3431 |
+| takeover_level | 0.73464 | 0.62035 | 0.55664 | 0.80493 |
+| integration_ns | 1.0584 | 0.94179 | 1.0767 | 1.0234 |
+| noise_mv | 0.77687 | 0.95472 | 0.74169 | 0.98206 |
 
 #### comparator_offset
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| offset_mv | -0.00070801 | -0.00070801 | -0.00070801 | -0.00070801 |
-| shift_highest_mv | 0 | 0 | -0.0061035 | 0 |
-| shift_final_mv | 0 | 0 | -0.0061035 | 0 |
+| offset_mv | -0.061743 | -0.14719 | -0.061743 | -0.26316 |
+| shift_highest_mv | 0.036621 | 0.042725 | 0.061035 | 0.054932 |
+| shift_final_mv | 0.024414 | 0.030518 | 0.048828 | 0.036621 |
 
 <!-- end: written by make crossings -->
 
 ## Open cases
 
-The first run found two cases. The sampler's is mended (below). No circuit was changed for the
-comparator's.
+comparator_noise misses its 1.0 mV floor at every crossing (0.74 to 0.98 mV), as at the
+configuration's corners. It stands in signoff/pending with the comparator's other open rows.
+
+## Mended cases
 
 **Top plates joined through the comparator's noise devices (dac_settling, injection_steps).**
 dac_settling stops at all four crossings with "step sizes ... LSB are off" (387.55 and 240.25 LSB
@@ -187,7 +197,7 @@ at ss_wcs_1v32_cold against at least 400 and 200). In its log the differential t
 after the full-scale step falls from 0.857 V at 7 ns to 0.810 V at 20 ns and 0.573 V at 100 ns,
 a decay with a time constant of about 230 ns. injection_steps misses its 0.125 LSB row at
 ff_bcs_1v08_hot (0.170 LSB) and ss_bcs_1v08_cold (0.137 LSB), and reads 0.083 and 0.106 LSB at the
-other two. The cause is in circuits/comparator.sp: xmiddlep and xmiddlen (rhigh, 0.5/10 um) run
+other two. The cause was in circuits/comparator.sp: xmiddlep and xmiddlen (rhigh, 0.5/10 um) run
 from inp and inn to the shared node middle, so the two held top plates are tied together through
 two resistors in series and the held differential residue leaks away. The bcs crossings, with the
 lower rhigh resistance, are the worst. The case is not special to the crossings. The first run's
@@ -202,7 +212,9 @@ a scratch copy of the run folder. dac_settling then gave steps of 507.3 and 253.
 of 0.0059 LSB, and injection_steps gave 0.0055 LSB. The dc and loop benches hold the residue over
 the 18 firings, so they can be expected to suffer from the same leak. They were not run here.
 
-## Mended cases
+The comparator's noise devices and their two resistors were removed. The run above gives
+dac_settling errors of 0.005 to 0.008 LSB and injection_steps errors of 0.003 to 0.005 LSB at the
+four crossings.
 
 **Sampler cascode above its rating at ss_wcs_1v32_cold (sampler_stress).** In the first run the
 largest terminal voltage was 1.726 V against the 1.65 V row (sampler_terminal_voltage). The

@@ -44,7 +44,7 @@ a signoff run is named.
   0.7 of that when the RC is near the integration time.
 - Shrinking the pair to 0.7/0.7 um (7.9 mV of pair offset) with a 30 um resistor and a biased tail
   gives 1.03 mV at slow, 1.17 at tt and 1.30 at fast (`signoff sim signoff/adc.toml
-  comparator_noise`, schematic). This is the circuit as built. The resistor's part saturates near
+  comparator_noise`, schematic). This was the circuit first drawn. The resistor's part saturates near
   0.85 mV at slow, because a longer resistor adds about 15 aF/kohm to the gate node, and making it
   20 to 80 um long moved the figure by under 5 %.
 - Slow sits 3 % above the 1.0 mV floor and under the architecture's 1.2 mV aim. A smaller pair costs
@@ -64,7 +64,8 @@ of the current, and so the gain, no longer tracks the pair's as the common mode 
 **Offset at fast.** The first-stage gain is lowest at fast (85 C, and about three times the slow bias
 current), so the second stage's offset weighs most there. With the hold devices at 0.3/0.39 um, 16
 seeds gave 8.3 mV at tt and 13.2 mV at fast. Hold devices of 0.45/0.39 um brought fast to 8.4 mV, and
-took the noise at slow to 0.99 mV. We kept the noise, and the fast offset stands in the pending list.
+took the noise at slow to 0.99 mV. We kept the noise then, and the drawn circuit later reversed that
+choice (see below).
 
 **Offset shift over the trajectory (open).** The signed shifts miss their 0.5 mV budget. Three
 attempts are on record, all schematic:
@@ -75,8 +76,12 @@ attempts are on record, all schematic:
    devices and a 1.5/0.2 um cascode, 40 samples: 1.27 and 0.57 mV at fast, 0.62 and 0.34 mV at tt, 0.48
    and 0.33 mV at slow. The cascode's share of the shift had been 0.8 mV at tt. This circuit joined the
    top plates (see above) and was dropped.
-3. The circuit as built, 16 seeds: 0.76 and 0.51 mV at tt, 1.04 and 0.63 mV at fast, 0.78 and 0.61 mV
-   at slow. The CI run's 40 samples are in the pending list.
+3. The 0.49 um2 pair with gate resistors, 16 seeds: 0.76 and 0.51 mV at tt, 1.04 and 0.63 mV at fast,
+   0.78 and 0.61 mV at slow; drawn and extracted, 1.43 and 0.94 mV at tt over 40 samples.
+4. The circuit as built (1 um2 pair, larger second stage), 40 samples, extracted: 0.66 and 0.48 mV at
+   tt, 0.72 and 0.57 mV at slow, 0.53 and 0.36 mV at fast. Before the gate wiring was shortened the
+   same netlist gave 0.56, 0.49 and 0.33 mV (highest less start), so the drawn gate nets, which
+   differ by about 56 aF where they cross, may carry part of it.
 
 The cause is headroom at both ends of the trajectory. At slow the start common mode, 0.54 V, leaves
 the tail's current source about 50 mV, so the pair's current there is lower than at the top. At fast
@@ -104,15 +109,20 @@ seeds, schematic with the extracted wiring added as capacitors).
 
 We put the offset first. A 1/1 um pair, a 1.5/0.26 um cascode, 4/0.39 um latch PMOS, 0.8/0.18 um
 latch NMOS and 0.55/0.39 um hold devices, with xtop at 0.7 um, give on the extracted comparator
-(`signoff sim signoff/adc.toml BENCH --corner C`):
+with the shortened gate and integrating wiring (Comparator layout, below), from `signoff sim
+signoff/adc.toml BENCH --corner C`:
 
 | Figure | slow | tt | fast |
 | --- | --- | --- | --- |
-| noise, mV rms | 0.65 | 0.75 | 0.83 |
-| offset, mV (40 samples) | 6.8 | 8.3 | 15.3 |
-| shift, highest less start, mV | 0.49 | 0.56 | 0.33 |
-| shift, final less start, mV | 0.37 | 0.41 | 0.23 |
-| decision time, ns (worst of 40) | 4.96 | | |
+| noise, mV rms | 0.77 | 0.87 | 0.96 |
+| offset, mV (40 samples) | 7.0 | 9.0 | 15.6 |
+| shift, highest less start, mV | 0.72 | 0.66 | 0.53 |
+| shift, final less start, mV | 0.57 | 0.48 | 0.36 |
+| decision time, ns (worst of 40) | 4.14 | | |
+
+On the first drawing, with 4.9 fF on each gate node, the same netlist gave 0.65, 0.75 and 0.83 mV
+of noise and 4.96 ns of decision at slow. The older 0.49 um2 pair on the shortened wiring gives 0.91,
+1.05 and 1.18 mV of noise, but 12.8 mV of offset at tt.
 
 Hold devices of 0.7/0.5 um and latch PMOS of 4/0.5 um held the offset at fast to 8.0 mV, but the
 decision at slow took 5.7 ns. A wider xtop (1.6 um) speeds the decision and lets the latch take over
@@ -408,16 +418,19 @@ each corner), against 1.20, 1.05 and 1.33 mV on the schematic without wire loads
 the 1.0 mV floor, and even the schematic with no wiring is only 0.05 mV above it, so the rest has to
 come from the circuit, for example a longer gate resistor, rather than from a shorter route.
 
-## The loop bench's operating point on the extracted comparator
+## Operating point of the whole-converter runs on the extracted comparator
 
 Failure: once sign-off read the extracted comparator, the loop bench stopped before its first step
-("Transient op failed, timestep too small", every node NaN). The same deck without the noise source,
-or with the schematic comparator, found its operating point.
+("Transient op failed, timestep too small", every node NaN, the trouble reported in the sampler's
+isolated-well diode). The same deck without its noise source, or with the schematic comparator,
+found its operating point. One ohm in series with the noise source let the loop run at tt (0.271 LSB
+rms of estimation error, 806 s of CPU), but after the comparator was resized the dc bench's
+conversion runs failed the same way at tt with no noise source at all.
 
-Cause: the bench's noise source was a bare voltage source between the top plate and the comparator's
-input, and on the extracted netlist that branch left the operating-point matrix singular through the
-gmin and source stepping.
+Cause: the boot capacitors' bottom plates and the isolated p-wells tied to them have no DC path
+while the sampler is off, and the gmin and source stepping of the operating point does not converge
+on them reliably; which netlist converges is a matter of chance.
 
-Fix: one ohm in series with the source (benches/loop.py). Against the 100 kohm gate resistor it moves
-no figure; the loop bench at tt then ran whole (`signoff sim signoff/adc.toml loop --corner tt`:
-estimation 0.271 LSB rms, injection error 0.0022 LSB, 806 s of CPU).
+Fix: the conversion runs of the dc and loop benches start from rest (`uic`, every node at 0 V with the
+supplies on) inside the sequencer's reset. The startup bench shows the bootstrap charged within one
+sample after power-up, and the dc bench's first conversion follows a full track phase. The one-ohm resistor stays in the loop bench's noise source.
