@@ -11,7 +11,8 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 WARM_UP = 1
-# 7 conversions at about 106 s of CPU each keep the bench under 15 minutes on one thread
+# 7 conversions: 806 s of CPU at tt alone on a core, inside the 15 minutes allowed on one thread,
+# and 1095 s with every core busy
 CONVERSIONS = 6
 N_DELAY = 6
 SAMPLE_RATE_HZ = 2e6

@@ -76,8 +76,9 @@ First review
      - serious
      - Offset found by slow ramps takes 40 to 90 CPU minutes over 120 mismatch runs.
      - Trip points by bisection in the offset and delay benches.
-     - CI log of each bench's run time (tools/cpu_report.py). In the last CI run the 40 offset
-       samples took 721 s together and no offset run took more than 23 s.
+     - CI log of each bench's run time (tools/cpu_report.py). In the CI run of 9ef99e0 the 120
+       offset runs (40 samples at tt, slow and fast) took 2838 s of wall time together on 8 busy
+       cores, and none took more than 55 s.
    * - B3
      - serious
      - DAC unit mismatch of 0.43 % per Cu is not shaped. A model with nominal weights would claim

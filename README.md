@@ -21,53 +21,59 @@ later into the DAC through a quarter-LSB capacitor section. The residue is then 
 | sampler | circuits/sampler.sp | two bootstrapped NMOS top-plate switches in isolated p-wells, cross-coupled dummies, 250 fF boot capacitors, shared clock buffer |
 | cdac | circuits/cdac.sp, written by circuits/cdac_gen.py | 515 cap_cmim a side, every unit its own instance, 10-bit array plus four quarter units |
 | dac_drivers | circuits/dac_drivers.sp | one bottom-plate inverter per group on vrefp and vrefn, tapered predrivers on vdd |
-| comparator | circuits/comparator.sp | double-tail dynamic comparator, cascoded NMOS pair, decision held in a set-reset latch |
+| comparator | circuits/comparator.sp, drawn by layout/comparator.py | double-tail dynamic comparator, cascoded NMOS pair behind rhigh gate resistors, biased tail, decision held in a set-reset latch; simulated extracted |
 | adc_core | circuits/adc_core.sp | the four blocks wired, with estimated wire loads |
 | sequencer | rtl/sequencer.sv | timing, SAR register, firing count, residue table, delay line, injection code |
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The rows of the dc, loop,
-injection_steps and comparator_delay benches come from single-corner `signoff sim` runs of this
-commit (dc at tt and slow, loop at tt, the two decks at tt, slow and fast). The other rows come from
-the CI run of `signoff run signoff/adc.toml` on the first cut. Rows that miss their limit are
-listed in signoff/pending with their figures.
+Every figure below is from the CI run of commit 9ef99e0 on a clean clone (`bash .ci/run`, which ran
+`signoff run signoff/adc.toml` and `signoff run signoff/comparator.toml`). The comparator is
+simulated extracted from its drawn core; the sampler, DAC and drivers are simulated from their
+schematics, with adc_core's estimated wire loads. The adc configuration ended in SIGNOFF OPEN and the
+comparator's in SIGNOFF PASS. Rows that miss their limit are listed in signoff/pending with their
+figures.
 
 | Row | Limit | Figure | Corners | Bench |
 | --- | --- | --- | --- | --- |
-| DC error, four inputs, every conversion | at most 2 LSB | 0.125 LSB | tt, slow | dc |
-| ones counts against the residue's side of the trip point | 0 | 0 | tt, slow | dc |
-| dc conversions in an odd code (own row) | at least 1 | 6 of 12 | tt, slow | dc |
-| dc conversions injecting a non-zero code (own row) | at least 1 | **0 at tt, missed**, 8 at slow | tt, slow | dc |
+| DC error, four inputs, every conversion | at most 2 LSB | 0.125 LSB | tt, slow, fast | dc |
+| ones counts against the residue's side of the trip point | 0 | 0 | tt, slow, fast | dc |
+| dc conversions in an odd code (own row) | at least 1 | 6 of 12 | tt, slow, fast | dc |
+| dc conversions injecting a non-zero code (own row) | at least 1 | 8 of 12 | tt, slow, fast | dc |
 | committed typical table against the typical run's (own row) | 0 entries differ | 0 | tt | dc |
-| estimation error | at most 0.5 LSB rms | 0.278 LSB rms | tt | loop |
-| injection error | at most 0.125 LSB | 0.0033 LSB | tt | loop |
+| estimation error | at most 0.5 LSB rms | 0.230 LSB rms | tt | loop |
+| injection error | at most 0.125 LSB | 0.0016 LSB | tt | loop |
 | injection code against the estimate N conversions earlier (own row) | 0 mismatches | 0 | tt | loop |
-| supply plus reference current | at most 60 uA | 16.0 uA | tt | loop |
-| injection steps -4 to +4 against k quarter units (own row) | at most 0.125 LSB | 0.0054 LSB (fast) | tt, slow, fast | injection_steps |
-| start-up of the bootstrap | at most 2 samples | 1 | tt, slow, fast | startup |
-| decision time at 1 mV past the trip point | at most 5 ns | 2.40 ns (1.63 at fast) | tt, slow, fast | comparator_delay |
-| decision time, 40 mismatch samples | at most 5 ns | 2.53 ns | slow | comparator_delay |
-| comparator noise | 1.0 to 3.0 mV rms | **0.38 to 0.55 mV, missed** | tt, slow, fast | comparator_noise |
-| comparator offset | sigma at most 10 mV | 5.2 mV | tt, 40 samples | comparator_offset |
-| offset shift over the trajectory (own row) | sigma at most 0.5 mV | 0.29 mV | tt, 40 samples | comparator_offset |
-| decision held after the capture edge, until a 100 mV next decision (own row) | at least 0.5 ns | 9.09 ns (fast) | tt, slow, fast | comparator_delay |
-| settled DAC error, full scale and bit 9 | at most 0.5 LSB | 0.0033 LSB | slow | dac_settling |
-| the same at every corner (own row) | at most 0.5 LSB | 0.171 LSB (fast) | tt, slow, fast | dac_settling |
+| supply plus reference current | at most 60 uA | 27.4 uA | tt | loop |
+| injection steps -4 to +4 against k quarter units (own row) | at most 0.125 LSB | 0.0051 LSB (fast) | tt, slow, fast | injection_steps |
+| start-up of the bootstrap | at most 2 samples | 0 | tt, slow, fast | startup |
+| largest voltage across two terminals of a sampler device (own row) | at most 1.65 V | 1.461 V (fast) | tt, slow, fast | sampler_stress |
+| sampler track time constant (own row) | at most 3 ns | 2.39 ns (slow) | tt, slow, fast | sampler_stress |
+| decision time at 1 mV past the trip point | at most 5 ns | 3.98 ns (slow) | tt, slow, fast | comparator_delay |
+| decision time, 40 mismatch samples | at most 5 ns | 4.14 ns | slow | comparator_delay |
+| decision held after the capture edge (own row) | at least 0.5 ns | 9.66 ns (fast) | tt, slow, fast | comparator_delay |
+| comparator noise | 1.0 to 3.0 mV rms | **0.77 mV (slow), 0.87 (tt), 0.96 (fast), missed** | tt, slow, fast | comparator_noise |
+| comparator offset | sigma at most 10 mV | 8.96 mV | tt, 40 samples | comparator_offset |
+| comparator offset at slow and fast (own row) | sigma at most 10 mV | 6.98 mV (slow), **15.6 mV (fast), missed** | 40 samples each | comparator_offset |
+| offset shift, highest less start (own row) | sigma at most 0.5 mV | **0.66 (tt), 0.72 (slow), 0.53 mV (fast), missed** | 40 samples each | comparator_offset |
+| offset shift, final less start (own row) | sigma at most 0.5 mV | 0.48 (tt), **0.57 (slow), missed**, 0.36 mV (fast) | 40 samples each | comparator_offset |
+| settled DAC error, full scale and bit 9 | at most 0.5 LSB | 0.0055 LSB | slow | dac_settling |
+| the same at every corner (own row) | at most 0.5 LSB | 0.0073 LSB (fast) | tt, slow, fast | dac_settling |
+| kit rules LU.b and wide-metal spacing on the comparator's GDS (own rows) | 0 violations | 0 | drawn layout | kit_rules |
+| comparator core: DRC, LVS, decision time extracted | clean, match, at most 5 ns | clean, match, 4.0 ns (slow) | tt, slow, fast | comparator.toml |
 | model agreement, band-pass SNDR, injection gain | | not built | | model |
 | sequencer bench, reset, slack, routing | | not built | | sequencer |
 
-The full scale from the weight run is 1186.6 mV at tt, a gain error of -1.12 % against vref
-(1068.9 mV and -1.03 % at slow, 1303.9 mV and -1.22 % at fast). The comparator noise behind the
-loop bench's noise source is the 0.455 mV that the same run measured. The dc bench also reads the
-residue on the top plates against what an ideal DAC would leave for the same code and input
-(ideal_dac_residue_error_lsb): at most 0.070 LSB at tt and 0.125 LSB at slow, with the sign opposite
-to the input's.
+The full scale from the weight run is 1187.0 mV at tt, a gain error of -1.08 % against vref
+(1069.3 mV and -0.99 % at slow, 1304.3 mV and -1.19 % at fast). The loop bench's noise source is
+sized from the 0.874 mV that the same run's comparator_noise deck gave at tt.
 
-The comparator's noise is below the specification's floor of 1.0 mV at every corner, so the
-estimator gets less dither than it was planned for. doc/design_notes.md explains why and what was
-tried. The real-number model, the sequencer's own benches and flow, and every layout are not built
-yet, so the SNDR rows and the model agreement have no figure.
+The comparator's noise is below the specification's floor of 1.0 mV at every corner, and its offset
+at fast and its shifts over the common-mode trajectory miss their own rows. With a gate resistor as
+the noise source, the noise floor and the 10 mV offset limit leave no size for the input pair, so
+the offset was put first. doc/design_notes.md gives the numbers, the attempts and the next
+candidate. The real-number model, the sequencer's own benches and flow, and the DAC's layout are not
+built yet, so the SNDR rows and the model agreement have no figure.
 
 ## Use
 
@@ -85,7 +91,9 @@ From a fresh clone:
 | `make converter` | the converter at typical: the dc bench (weight run, four DC inputs through the sequencer) and the loop bench (noise run, table, 7 conversions of a sine with injection), printing their figures |
 | `make check` | the tests of the scripts and the residue table tool, a compile of the sequencer in Icarus and Yosys, and a check that generated files equal their generators' output |
 | `make crossings` | the block benches once at four corner crossings, outside CI, with the figures written into doc/crossings.md |
-| `bash .ci/run` | installs what is missing, runs `make check`, runs `signoff run` on every configuration in signoff/ with each bench's run time, and prints signoff/pending |
+| `make layout-check` | draws the comparator core into build/gds/comparator.gds, extracts it and checks its matched nodes |
+| `make layout-plot` | writes doc/plots/comparator_layout.png from the GDS |
+| `bash .ci/run` | installs what is missing, runs `make check` and `make layout-check`, runs `signoff run` on every configuration in signoff/ with each bench's run time, and prints signoff/pending |
 
 `make noise-record` refreshes rtl/noise_tt.rec from a typical comparator_noise run, and
 `make rtl/residue_table.svh` rebuilds the committed table from it.
@@ -97,7 +105,8 @@ From a fresh clone:
 | circuits/ | one block a file, and the DAC generator |
 | rtl/ | the sequencer, its d_cosim wrapper and the generated typical residue table |
 | benches/ | ngspice decks, the whole-converter benches (dc.py, loop.py) and their measurement code |
-| tools/ | the residue table tool, the CI run-time report and the datasheet plots |
+| layout/ | the comparator core's layout script |
+| tools/ | the residue table tool, the kit-rule check, the matched-node check, the crossings tables, the CI run-time report and the plots |
 | signoff/ | the configuration, the specification's limits (a copy of the locked file) and the pending list |
 | tests/ | unit tests; tests/cases/ holds the inputs we wrote |
 | doc/ | datasheet, design review table and design notes |

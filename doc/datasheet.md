@@ -6,10 +6,10 @@ DAC top plates, the count of ones is mapped to a residue estimate in quarter LSB
 is injected N conversions later through a section of four quarter-unit capacitors. With N = 6 the
 shaping has its zero at fs/6, the centre of the 79 kHz signal band.
 
-This is a first cut. The comparator core is drawn (see Comparator layout below), and the other
-blocks are not. The Performance table comes from schematic runs made before the comparator was
-drawn, with junction areas and estimated wire loads. The real-number model, which carries SNDR and
-SFDR, is not built yet.
+The comparator core is drawn (see Comparator layout below), and the other blocks are not yet. The
+Performance table comes from one CI run with the comparator extracted and the other blocks from
+their schematics, with junction areas and estimated wire loads. The real-number model, which
+carries SNDR and SFDR, is not built yet.
 
 ## Ports
 
@@ -41,85 +41,77 @@ up to the moment a next evaluation 100 mV on the other side of the trip point tu
 
 ## Performance
 
-All figures are from the schematic, at the corners named (tt: 1.2 V, 27 C; slow: ss, 1.08 V,
--40 C; fast: ff, 1.32 V, 85 C, with the kit's resistor and capacitor corners). The dc, loop,
-injection_steps and comparator_delay rows come from single-corner `signoff sim` runs of the current
-benches, the others from the CI run of `signoff run signoff/adc.toml` on the first cut. A blank
-cell was not run.
+Every figure is from the CI run of commit 9ef99e0 on a clean clone (`bash .ci/run`), at the corners
+named (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C, with the kit's resistor and
+capacitor corners). The comparator is simulated extracted from its drawn core, and the sampler, DAC
+and drivers from their schematics. A blank cell was not run.
 
-| Quantity | tt | slow | fast | Limit | Source |
-| --- | --- | --- | --- | --- | --- |
-| full scale FS, differential | 1186.6 mV | 1068.9 mV | 1303.9 mV | | dc, weight run |
-| gain error against vref | -1.12 % | -1.03 % | -1.22 % | | dc, weight run |
-| LSB, FS / 512 | 2.318 mV | 2.088 mV | 2.547 mV | | dc, weight run |
-| DC error, four inputs, three conversions each | 0.125 LSB | 0.125 LSB | | at most 2 LSB | dc |
-| count errors against the trip point | 0 | 0 | | 0 | dc |
-| comparator trip point at the firing common mode | -0.013 mV | -0.0007 mV | | | dc |
-| residue against an ideal DAC, worst | 0.070 LSB | 0.125 LSB | | | dc |
-| conversions injecting a non-zero code | 0 | 8 | | at least 1 | dc |
-| estimation error | 0.278 LSB rms | | | at most 0.5 LSB rms | loop |
-| injection error | 0.0033 LSB | | | at most 0.125 LSB | loop |
-| injection codes other than the estimate N earlier | 0 | | | 0 | loop |
-| supply plus reference current | 16.0 uA | | | at most 60 uA | loop |
-| injection step error, codes -4 to +4 | 0.0009 LSB | 0.0028 LSB | 0.0054 LSB | at most 0.125 LSB | injection_steps |
-| bootstrap start-up | 1 sample | 1 sample | 1 sample | at most 2 | startup |
-| comparator decision time, 1 mV past trip | 1.89 ns | 2.40 ns | 1.63 ns | at most 5 ns | comparator_delay |
-| decision time, worst of 40 mismatch samples | | 2.53 ns | | at most 5 ns | comparator_delay |
-| decision held after the capture edge | 9.20 ns | 9.42 ns | 9.09 ns | at least 0.5 ns | comparator_delay |
-| comparator noise, input-referred | 0.455 mV | 0.376 mV | 0.551 mV | 1.0 to 3.0 mV, missed | comparator_noise |
-| comparator offset, sigma of 40 samples | 5.2 mV | | | at most 10 mV | comparator_offset |
-| offset shift over the trajectory, sigma of 40 samples | 0.29 mV | | | at most 0.5 mV | comparator_offset |
-| DAC error 7 ns after a driver edge | 0.0115 LSB | 0.0033 LSB | 0.171 LSB | at most 0.5 LSB | dac_settling |
+| Quantity | tt | slow | fast | Limit | Margin | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| full scale FS, differential | 1187.0 mV | 1069.3 mV | 1304.3 mV | | | dc, weight run |
+| gain error against vref | -1.08 % | -0.99 % | -1.19 % | | | dc, weight run |
+| DC error, four inputs, three conversions each | 0.125 LSB | 0.125 LSB | 0.125 LSB | at most 2 LSB | 1.875 LSB | dc |
+| count errors against the trip point | 0 | 0 | 0 | 0 | met | dc |
+| comparator trip point at the firing common mode | -0.104 mV | -0.025 mV | -0.300 mV | | | dc |
+| residue against an ideal DAC, worst | 0.029 LSB | 0.095 LSB | 0.022 LSB | | | dc |
+| conversions in an odd code | 6 | 6 | 6 | at least 1 | 5 | dc |
+| conversions injecting a non-zero code | 8 | 8 | 8 | at least 1 | 7 | dc |
+| estimation error | 0.230 LSB rms | | | at most 0.5 LSB rms | 0.270 LSB | loop |
+| injection error | 0.0016 LSB | | | at most 0.125 LSB | 0.123 LSB | loop |
+| injection codes other than the estimate N earlier | 0 | | | 0 | met | loop |
+| supply plus reference current | 27.4 uA | | | at most 60 uA | 32.6 uA | loop |
+| injection step error, codes -4 to +4 | 0.0006 LSB | 0.0031 LSB | 0.0051 LSB | at most 0.125 LSB | 0.120 LSB | injection_steps |
+| bootstrap start-up | 0 samples | 0 samples | 0 samples | at most 2 | 2 | startup |
+| largest sampler terminal voltage | 1.349 V | 1.251 V | 1.461 V | at most 1.65 V | 0.189 V | sampler_stress |
+| sampler track time constant | 1.71 ns | 2.39 ns | 1.45 ns | at most 3 ns | 0.61 ns | sampler_stress |
+| comparator decision time, 1 mV past trip | 2.73 ns | 3.98 ns | 2.07 ns | at most 5 ns | 1.02 ns | comparator_delay |
+| decision time, worst of 40 mismatch samples | | 4.14 ns | | at most 5 ns | 0.86 ns | comparator_delay |
+| decision held after the capture edge | 10.03 ns | 10.66 ns | 9.66 ns | at least 0.5 ns | 9.16 ns | comparator_delay |
+| comparator noise, input-referred | 0.874 mV | 0.767 mV | 0.965 mV | 1.0 to 3.0 mV | **missed by 0.233 mV** | comparator_noise |
+| comparator offset, sigma of 40 samples | 8.96 mV | 6.98 mV | 15.64 mV | at most 10 mV | 1.04 mV at tt, **missed at fast** | comparator_offset |
+| offset shift, highest less start, sigma of 40 | 0.656 mV | 0.719 mV | 0.531 mV | at most 0.5 mV | **missed** | comparator_offset |
+| offset shift, final less start, sigma of 40 | 0.480 mV | 0.572 mV | 0.359 mV | at most 0.5 mV | **missed at slow** | comparator_offset |
+| DAC error 7 ns after a driver edge | 0.0065 LSB | 0.0055 LSB | 0.0073 LSB | at most 0.5 LSB | 0.493 LSB | dac_settling |
 
-The noise is an estimate from .noise on the first stage, held at its mid-integration point at the
-firing common mode: sigma squared is the white input-referred density divided by twice the
-integration time measured in a transient at the same corner, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The loop bench's noise source is sized from it.
-At fast the floating top plate drifts by about 4.5 uV/ns after the full-scale step (0.09 mV over the
-last 20 ns of the reading), which over the 93 ns from the 7 ns point to the settled reading accounts
-for the 0.17 LSB. The bench drives that plate to 1.3 V above a 0 V input, so the off sampler switch
-sees its largest drain voltage there.
+The noise is the .noise output spectrum of the first stage at its mid-integration point, at the
+firing common mode, referred to the input by the low-frequency gain and averaged through a boxcar of
+the integration time measured in a transient at the same corner. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the loop bench's noise source is sized from
+this figure. The missed noise, offset and shift rows stand in signoff/pending with their attempts.
 
-The injection steps follow the capacitor corner. Code +4 moves the top plates by 1.0009 LSB at tt,
-0.9973 LSB at slow and 1.0054 LSB at fast, because the kit's corners scale the area term of
+The injection steps follow the capacitor corner, because the kit's corners scale the area term of
 cap_cmim only and the quarter units carry a larger perimeter share than Cu. The residue that the dc
-bench reads on the top plates differs from an ideal DAC's by up to 0.070 LSB at tt and 0.125 LSB at
-slow, always with the sign opposite to the input's and about as large at 256 LSB as at 460 LSB.
-Its cause is not known yet. At tt no dc conversion injects anything, because with the low comparator
-noise every count of 0 or 18 maps to an estimate of 0.
+bench reads on the top plates differs from an ideal DAC's by up to 0.095 LSB at slow, always with
+the sign opposite to the input's. Its cause is not known yet.
 
 The band-pass SNDR, the injection gain, SFDR and the model's agreement with the transistors need
 the real-number model, which is not built yet.
 
 ## Comparator layout
 
-The comparator core is 32.0 x 59.4 um (1899 um2), drawn by layout/comparator.py from the kit's
-PCells. The resistor bank takes the lower half: the two gate resistors, each between two dummies,
-stand under the input pair as mirror images, with the bleed device upright between them and the bias
-resistor (four straight 25 um pieces in series) on the left. Above it come the tail row, the input
-pair as a cross-quad with dummies at both ends, the second stage with the clock buffer, and the
-set-reset latch with the output drivers. Every row is a mirror image about the vertical axis, apart
-from the tail row and xtop on the axis, so firstp/firstn, latchp/latchn and state/stateb are mirror
-images. latchp/latchn and
-state/stateb cross on the axis as twisted pairs. The kit's DRC deck finds no error, LVS matches, and
-tools/kit_rules.py finds no LU.b or wide-metal violation.
+The comparator core is 32.8 x 55.6 um (1913 um2 in the sign-off's area figure), drawn by
+layout/comparator.py from the kit's PCells. The resistor bank takes the lower half, with the bias
+resistor (four straight 25 um pieces in series) on the left. The two gate resistors hang right
+beside the tail and pair rows, their gate ends about 3.5 um from the nearer gate. Above come the
+tail row with the bleed device under the switch, the input pair as a cross-quad with dummies at both
+ends, the second stage with the clock buffer, and the set-reset latch with the output drivers. Each
+row of the cross-quad faces its own channel, and the gap between the two rows carries only the gate
+wiring. Every row is a mirror image about the vertical axis, apart from the tail row and xtop on the
+axis. The drains, latchp/latchn and state/stateb cross as twisted pairs. The kit's DRC deck finds no
+error, LVS matches, and tools/kit_rules.py finds no LU.b or wide-metal violation.
 
-The extraction (`make layout-check`) puts 3.56 fF of wiring on firstp and firstn (1.3 aF apart) and
-9.93 fF on latchp and latchn (13 aF apart), against a limit of 20 aF. The clock nets carry 11 to 23
-fF, the gate nodes 4.9 fF.
+The extraction (`make layout-check`) gives the wiring below, summed over every capacitor on the net.
 
-| Quantity | tt | slow | fast | Limit | Run |
-| --- | --- | --- | --- | --- | --- |
-| decision time, extracted | 2.96 ns | 4.43 ns | 2.16 ns | at most 5 ns | comparator_delay |
-| decision time, schematic without wire loads | 1.44 ns | 2.11 ns | 1.10 ns | | comparator_delay |
-| noise, extracted | 0.86 mV | 0.74 mV | 0.97 mV | 1.0 to 3.0 mV, missed | comparator_noise |
-| noise, schematic without wire loads | 1.20 mV | 1.05 mV | 1.33 mV | | comparator_noise |
-| nominal trip point, extracted | -0.14 mV | -0.15 mV | -0.12 mV | | comparator_offset |
-| nominal trip point, schematic without wire loads | -0.013 mV | -0.0007 mV | 0.011 mV | | comparator_offset |
+| Net | Wiring | Mismatch between the two sides |
+| --- | --- | --- |
+| gatep, gaten | 1.71 and 1.76 fF | 53 aF, where the gate nets cross |
+| firstp, firstn | 1.68 fF | 3.9 aF (limit 20 aF) |
+| drainp, drainn | 2.17 and 2.13 fF | |
+| common | 3.9 fF | |
+| latchp, latchn | 10.7 fF | 9.9 aF (limit 20 aF) |
 
-Each figure is from one `signoff sim signoff/adc.toml BENCH --corner CORNER --samples 0 -j 1` run,
-extracted or with `--schematic`, on the same sources. The wiring roughly doubles the decision time
-and takes the noise below its floor at every corner; the design notes say where the noise goes.
+signoff/comparator.toml judges the decision time on the extraction at its corners: 2.73, 3.97 and
+2.07 ns at tt, slow and fast (limit 5 ns), SIGNOFF PASS in the same CI run.
 
 ![Comparator layout](plots/comparator_layout.png)
 
@@ -135,9 +127,11 @@ the ten trials halve the differential each cycle, and the 18 firings then read t
 ![Estimate against the residue](plots/estimate_tt.png)
 
 The loop bench at typical: each conversion's estimate against the residue read on the top plates
-just before the firings, measured from the bin centre. With the comparator's low noise (0.455 mV,
-about 0.2 LSB) the counts saturate within about 0.4 LSB of the threshold, so most estimates come out
-as zero and the injection is rarely used. This is why the specification puts a floor of 1.0 mV on
-the comparator's noise, and it is the main open item of this cut.
+just before the firings, measured from the bin centre. With the comparator's noise below its floor
+(0.874 mV at tt in the run above, about 0.38 LSB), the typical table's codes reach only -3 and +3
+quarters (rtl/residue_table.svh), so no estimate can follow a residue beyond about 0.75 LSB. The six
+conversions of the run stay within 0.7 LSB and give 0.23 LSB rms of estimation error. This is why
+the specification puts a floor of 1.0 mV on the comparator's noise, and it is the comparator's main
+open item.
 
-Both plots are written by tools/datasheet_plots.py from the CI run's folders.
+Both plots are written by tools/datasheet_plots.py from the folders of the CI run above.
