@@ -388,8 +388,9 @@ two neighbours. The layout now keeps that wiring local:
   the integrating node reaches its channel once, and empty tracks keep it, common and the drains
   off their neighbours.
 
-`make layout-check` now gives 1.56 and 1.62 fF on gatep and gaten, 1.70 fF on firstp and firstn,
-2.28 and 2.24 fF on the drains and 4.1 fF on common. The core is 32.8 x 55.6 um.
+`make layout-check` then gave 1.56 and 1.62 fF on gatep and gaten, 1.70 fF on firstp and firstn,
+2.28 and 2.24 fF on the drains and 4.1 fF on common, with the 0.49 um2 pair. The datasheet gives the
+figures for the comparator as built.
 
 **Systematic offset from the crossings.** The first cut of that layout had the drains on two
 separate tracks, one of them next to common, so drainn carried 0.2 fF more than drainp, and gatep
@@ -412,11 +413,13 @@ dummy now has no Via1, its gate being joined to both strips on Metal1.
 found pSD.b and EXTB.c at the tail row's taps. The script now places them from the PCell's outline,
 0.32 um clear of the widest row.
 
-**Noise below its floor after extraction (open).** With the wiring above, the comparator_noise bench
-gives 1.05, 0.91 and 1.18 mV at tt, slow and fast on the extracted netlist (one `signoff sim` run at
-each corner), against 1.20, 1.05 and 1.33 mV on the schematic without wire loads. Slow is still under
-the 1.0 mV floor, and even the schematic with no wiring is only 0.05 mV above it, so the rest has to
-come from the circuit, for example a longer gate resistor, rather than from a shorter route.
+**Noise below its floor after extraction (open).** With the wiring above and the 0.49 um2 pair, the
+comparator_noise bench gave 1.05, 0.91 and 1.18 mV at tt, slow and fast on the extracted netlist (one
+`signoff sim` run at each corner), against 1.20, 1.05 and 1.33 mV on the schematic without wire
+loads. That pair gave 12.8 mV of offset at tt, so the comparator now has the 1 um2 pair, with 0.87,
+0.77 and 0.96 mV (Comparator, above). A longer gate resistor does not help: with its RC already past
+the integration time, doubling it moved the noise by under 2 % (schematic with the extracted wiring
+added as capacitors).
 
 ## Operating point of the whole-converter runs on the extracted comparator
 
