@@ -11,7 +11,7 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 WARM_UP = 1
-# 7 conversions: 806 s of CPU at tt alone on a core, inside the 15 minutes allowed on one thread,
+# 7 conversions: 710 s of CPU at tt alone on a core, inside the 15 minutes allowed on one thread,
 # and 1095 s with every core busy
 CONVERSIONS = 6
 N_DELAY = 6
@@ -31,10 +31,7 @@ def noisy_core(core_text, sigma_v, period_s, delay_s):
     found = _COMPARATOR.findall(core_text)
     if len(found) != 1:
         raise MeasureError(f"expected one comparator instance on topp and topn in adc_core, found {len(found)}")
-    # One ohm in series with the source, against 100 kohm of gate resistor: a bare source between the
-    # top plate and the comparator's input left the operating point singular on the extracted comparator.
-    source = (f"vcomparator_noise topp_noisy topp_series dc 0 trrandom(2 {period_s:.6g} {delay_s:.6g} {sigma_v:.6g} 0)\n"
-              f"rcomparator_noise topp_series topp 1\n")
+    source = (f"vcomparator_noise topp_noisy topp dc 0 trrandom(2 {period_s:.6g} {delay_s:.6g} {sigma_v:.6g} 0)\n")
     return _COMPARATOR.sub(lambda match: f"{source}{match[1]}topp_noisy{match[2]}", core_text)
 
 

@@ -22,8 +22,7 @@ class NoisyCore(unittest.TestCase):
 
     def test_source_in_series_with_the_positive_input(self):
         text = loop.noisy_core(self.core(), 2e-3, 16.67e-9, 6e-9)
-        self.assertIn("vcomparator_noise topp_noisy topp_series dc 0 trrandom(2 1.667e-08 6e-09 0.002 0)", text)
-        self.assertIn("rcomparator_noise topp_series topp 1\n", text)
+        self.assertIn("vcomparator_noise topp_noisy topp dc 0 trrandom(2 1.667e-08 6e-09 0.002 0)", text)
         self.assertIn("xcomparator topp_noisy topn cmp_clk cmp_outp cmp_outn vdd vss comparator", text)
         self.assertNotIn("xcomparator topp topn", text)
 

@@ -436,4 +436,5 @@ on them reliably; which netlist converges is a matter of chance.
 
 Fix: the conversion runs of the dc and loop benches start from rest (`uic`, every node at 0 V with the
 supplies on) inside the sequencer's reset. The startup bench shows the bootstrap charged within one
-sample after power-up, and the dc bench's first conversion follows a full track phase. The one-ohm resistor stays in the loop bench's noise source.
+sample after power-up, and the dc bench's first conversion follows a full track phase. With the start from rest the
+one-ohm resistor was no longer needed, and the noise source is a bare source again.
