@@ -192,13 +192,13 @@ def noise_sigma_mv(run):
         raise MeasureError(f"comparator noise run: {error}") from None
 
 
-def residue_table(run, sigma_mv, lsb_mv):
+def residue_table(run, sigma_mv, lsb_mv, bound="half_count", name="residue_table"):
     """Build the table with the project's tool from a noise record written in the run folder."""
     record = run.path("noise.rec")
     with open(record, "w") as output:
         output.write(f"comparator noise at {run.corner}\nnoise_mv = {sigma_mv:.6g}\n")
     done = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "residue_table.py"), "--record", record,
-                           "--lsb-mv", f"{lsb_mv:.6g}", "--svh", run.path("residue_table.svh"), "--hex"],
+                           "--lsb-mv", f"{lsb_mv:.6g}", "--bound", bound, "--svh", run.path(f"{name}.svh"), "--hex"],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"residue table refused: {done.stderr.strip()}")

@@ -249,6 +249,28 @@ def table_differences(table, other):
     return sum(mine != theirs for mine, theirs in zip(table, other))
 
 
+_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def read_figures(text, names):
+    """Values of 'name = value' lines in a simulator's output; each name exactly once, as a number."""
+    found = {}
+    for name, value in _FIGURE.findall(text):
+        if name in names:
+            found.setdefault(name, []).append(value)
+    values = {}
+    for name in names:
+        if len(found.get(name, [])) != 1:
+            raise MeasureError(f"expected one '{name} = value' line, found {len(found.get(name, []))}")
+        try:
+            values[name] = float(found[name][0])
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {found[name][0]!r}") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{name} is not finite")
+    return values
+
+
 def figure_lines(figures):
     """The 'name = value' lines that signoff judges."""
     lines = []

@@ -1,0 +1,112 @@
+"""Parameter files, inputs and runs of the real-number model (model/adc_model.sv) in Icarus."""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = [os.path.join(ROOT, "model", "adc_model.sv"), os.path.join(ROOT, "model", "model_run.sv")]
+GROUPS = 13
+TABLE_ENTRIES = 19
+
+
+class Parameters:
+    """Everything the model takes from the block runs of one corner. Voltages in V."""
+
+    def __init__(self, step_p, step_n, common, trip, sigma, sigma_ktc, lsb, table, n_delay, noise=True, seed=1):
+        self.step_p, self.step_n = list(step_p), list(step_n)
+        self.common, self.trip = tuple(common), tuple(trip)
+        self.sigma, self.sigma_ktc, self.lsb = sigma, sigma_ktc, lsb
+        self.table, self.n_delay, self.noise, self.seed = list(table), n_delay, noise, seed
+        if len(self.step_p) != GROUPS or len(self.step_n) != GROUPS:
+            raise MeasureError(f"expected {GROUPS} group steps a side")
+        if len(self.common) != 3 or len(self.trip) != 3:
+            raise MeasureError("expected the start, highest and final common modes and trip points")
+        if len(self.table) != TABLE_ENTRIES:
+            raise MeasureError(f"expected a table of {TABLE_ENTRIES} entries")
+
+    def text(self):
+        def values(items, form="{:.9g}"):
+            return " ".join(form.format(item) for item in items)
+        return (f"step_p {values(self.step_p)}\nstep_n {values(self.step_n)}\n"
+                f"common {values(self.common)}\ntrip {values(self.trip)}\n"
+                f"sigma {self.sigma:.9g}\nsigma_ktc {self.sigma_ktc:.9g}\nlsb {self.lsb:.9g}\n"
+                f"table {values(self.table, '{:d}')}\nn_delay {self.n_delay:d}\n"
+                f"noise {int(bool(self.noise))}\nseed {self.seed:d}\n")
+
+    def but(self, **changes):
+        """A copy with some parameters changed."""
+        copy = Parameters(**{**self.__dict__})
+        for name, value in changes.items():
+            if not hasattr(copy, name):
+                raise AttributeError(name)
+            setattr(copy, name, value)
+        return copy
+
+
+def compile_model(folder):
+    os.makedirs(folder, exist_ok=True)
+    output = os.path.join(folder, "model.vvp")
+    done = subprocess.run(["iverilog", "-g2012", "-o", output, *SOURCES], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"iverilog failed on the model: {done.stderr.strip()}")
+    return output
+
+
+_LINE = re.compile(r"^(\d+) (\d+) (-?\d+) (-?\d+) (\S+)$")
+_END = re.compile(r"^end (\d+)$")
+
+
+def read_output(text, expected):
+    """Conversions written by model_run; the closing count must match, and any other line fails."""
+    lines = text.splitlines()
+    if not lines or not (end := _END.match(lines[-1])) or int(end[1]) != expected:
+        raise MeasureError(f"model output does not close with 'end {expected}'")
+    rows = []
+    for line in lines[:-1]:
+        match = _LINE.match(line)
+        if not match:
+            raise MeasureError(f"unreadable model output line {line!r}")
+        rows.append({"dout": int(match[1]), "ones": int(match[2]), "est": int(match[3]),
+                     "injected": int(match[4]), "residue_lsb": float(match[5])})
+    if len(rows) != expected:
+        raise MeasureError(f"model wrote {len(rows)} conversions, expected {expected}")
+    return rows
+
+
+def run(vvp, parameters, inputs, folder, name):
+    """Run the model on a list of inputs (differential V, or "reset"), and return its conversions."""
+    os.makedirs(folder, exist_ok=True)
+    paths = {kind: os.path.join(folder, f"{name}.{kind}") for kind in ("params", "inputs", "out")}
+    with open(paths["params"], "w") as output:
+        output.write(parameters.text())
+    with open(paths["inputs"], "w") as output:
+        output.write("\n".join(item if item == "reset" else f"{item:.9g}" for item in inputs) + "\n")
+    done = subprocess.run(["vvp", "-n", vvp, f"+params={paths['params']}", f"+inputs={paths['inputs']}",
+                           f"+out={paths['out']}"], capture_output=True, text=True, cwd=folder)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise MeasureError(f"model run {name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    with open(paths["out"]) as output:
+        return read_output(output.read(), sum(item != "reset" for item in inputs))
+
+
+def sine(amplitude_v, cycles, samples):
+    """A coherent sine of a whole number of cycles over the record, differential V."""
+    return list(amplitude_v * np.sin(2 * np.pi * cycles * np.arange(samples) / samples))
+
+
+def mismatched_steps(steps, counts, unit_sigma, generator):
+    """Group steps with each unit capacitor drawn on its own: counts[g] units in group g, each with a
+    relative sigma unit_sigma[g], so the group moves by unit_sigma / sqrt(count). The array's total
+    moves with them, and every step is taken as a share of that total."""
+    steps = np.asarray(steps, dtype=float)
+    if len(counts) != len(steps) or len(unit_sigma) != len(steps) or min(counts) < 1:
+        raise MeasureError("counts and sigmas must list every group, each with a unit or more")
+    change = np.array([sigma / np.sqrt(count) * generator.standard_normal()
+                       for count, sigma in zip(counts, unit_sigma)])
+    share = np.abs(steps) / np.abs(steps).sum()
+    return list(steps * (1 + change) / (1 + np.sum(share * change)))
