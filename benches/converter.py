@@ -209,8 +209,8 @@ class Prepared:
     """What every conversion bench needs from its corner: FS of each side and the LSB in V, the
     comparator's sigma in mV, this run's packed residue table and the sequencer compiled with it."""
 
-    def __init__(self, full_scale_p, full_scale_n, sigma_mv, table, sequencer):
-        self.full_scale_p, self.full_scale_n = full_scale_p, full_scale_n
+    def __init__(self, full_scale_p, full_scale_n, steps, sigma_mv, table, sequencer):
+        self.full_scale_p, self.full_scale_n, self.steps = full_scale_p, full_scale_n, steps
         self.lsb_v = measure.lsb(full_scale_p, full_scale_n)
         self.sigma_mv, self.table, self.sequencer = sigma_mv, table, sequencer
 
@@ -218,10 +218,10 @@ class Prepared:
 def prepare(run):
     """Weight run, comparator noise and residue table at this corner, and the sequencer compiled with
     that table."""
-    full_scale_p, full_scale_n, _ = weight_run(run)
+    full_scale_p, full_scale_n, steps = weight_run(run)
     sigma_mv = noise_sigma_mv(run)
     table = residue_table(run, sigma_mv, measure.lsb(full_scale_p, full_scale_n) * 1e3)
-    return Prepared(full_scale_p, full_scale_n, sigma_mv, table, compile_sequencer(run, table))
+    return Prepared(full_scale_p, full_scale_n, steps, sigma_mv, table, compile_sequencer(run, table))
 
 
 # comparator trip point
@@ -276,9 +276,14 @@ def read_trip_mv(text):
     return value
 
 
-def trip_point_v(run, common_v):
+def trip_point_v(run, common_v, name="comparator_trip"):
     """Differential input at which the comparator turns, at one common mode, on this run's netlist."""
-    return read_trip_mv(run.ngspice(run.deck("comparator_trip", trip_point_body(run, common_v)))) * 1e-3
+    return read_trip_mv(run.ngspice(run.deck(name, trip_point_body(run, common_v)))) * 1e-3
+
+
+def common_modes(vref):
+    """Top-plate common mode at the start, at its highest (after bit 9) and during the firings."""
+    return vref / 2, vref / 2 + vref / 4, vref / 2 + vref / 6
 
 
 def main(name, body):

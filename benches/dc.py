@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import converter  # noqa: E402
 import measure  # noqa: E402
+import model_runner  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # Differential inputs in LSB, at odd eighths so that no residue lands on a threshold. Two land in
@@ -24,13 +25,10 @@ INPUTS = {
     "full_plus": 460.625,
 }
 CONVERSIONS = 3
+# the model follows the transistors until a count decides an injection differently
+AGREEMENT_CONVERSIONS = 2
 N_DELAY = 1
 PROBES = ["v(xadc.topp)", "v(xadc.topn)"]
-
-
-def final_common_v(vref):
-    """Common mode of the top plates during the firings."""
-    return vref / 2 + vref / 6
 
 
 def convert(run, sequencer, name, input_lsb, lsb_v, trip_lsb):
@@ -61,6 +59,19 @@ def convert(run, sequencer, name, input_lsb, lsb_v, trip_lsb):
     return rows
 
 
+def model_codes(run, prepared, trips_v, lsb_v):
+    """The model with noise off on the same inputs, from this run's weights, trip points and table."""
+    parameters = model_runner.Parameters(prepared.steps["p"], prepared.steps["n"], converter.common_modes(run.vref),
+                                         trips_v, prepared.sigma_mv * 1e-3, 0.0, lsb_v,
+                                         measure.table_entries(prepared.table), N_DELAY, noise=False)
+    inputs = []
+    for value in INPUTS.values():
+        inputs += ["reset"] + [value * lsb_v] * CONVERSIONS
+    rows = model_runner.run(model_runner.compile_model(run.folder), parameters, inputs, run.path("model"), "dc")
+    return {name: [row["dout"] for row in rows[index * CONVERSIONS:(index + 1) * CONVERSIONS]]
+            for index, name in enumerate(INPUTS)}
+
+
 def committed_table_differences(run_table):
     """Entries of the committed typical table that differ from the table this run built."""
     with open(os.path.join(converter.ROOT, "rtl", "residue_table.svh")) as header:
@@ -71,7 +82,11 @@ def committed_table_differences(run_table):
 def figures(run):
     prepared = converter.prepare(run)
     lsb_v = prepared.lsb_v
-    trip_v = converter.trip_point_v(run, final_common_v(run.vref))
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        trips_v = list(pool.map(lambda pair: converter.trip_point_v(run, pair[1], f"comparator_trip_{pair[0]}"),
+                                zip(("start", "highest", "final"), converter.common_modes(run.vref))))
+    trip_v = trips_v[2]
+    model = model_codes(run, prepared, trips_v, lsb_v)
 
     with ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
         jobs = [pool.submit(convert, run, prepared.sequencer, name, value, lsb_v, trip_v / lsb_v)
@@ -79,19 +94,24 @@ def figures(run):
         rows = [row for job in jobs for row in job.result()]
 
     with open(run.path("dc_conversions.txt"), "w") as table_file:
-        table_file.write("input conversion dout ones est injected residue_lsb residue_error_lsb error_lsb count_error\n")
+        table_file.write("input conversion dout model_dout ones est injected residue_lsb residue_error_lsb error_lsb "
+                         "count_error\n")
         for row in rows:
-            table_file.write(f"{row['input']} {row['conversion']} {row['dout']} {row['ones']} {row['est']} "
+            table_file.write(f"{row['input']} {row['conversion']} {row['dout']} {model[row['input']][row['conversion']]} "
+                             f"{row['ones']} {row['est']} "
                              f"{row['injected']} {row['residue_lsb']:+.4f} {row['residue_error_lsb']:+.4f} "
                              f"{row['error_lsb']:+.4f} {int(row['count_error'])}\n")
 
     return {
         "max_error_lsb": measure.worst([row["error_lsb"] for row in rows]),
         "count_errors": sum(row["count_error"] for row in rows),
+        "model_diff_lsb": max(abs(row["dout"] - model[row["input"]][row["conversion"]]) for row in rows
+                              if row["conversion"] < AGREEMENT_CONVERSIONS),
         "odd_codes": sum(row["dout"] % 2 for row in rows),
         "nonzero_injections": sum(row["injected"] != 0 for row in rows),
         "ideal_dac_residue_error_lsb": measure.worst([row["residue_error_lsb"] for row in rows]),
         "trip_mv": trip_v * 1e3,
+        "trip_shift_highest_mv": (trips_v[1] - trips_v[0]) * 1e3,
         "table_differences": committed_table_differences(prepared.table),
         "full_scale_mv": (prepared.full_scale_p + prepared.full_scale_n) / 2 * 1e3,
         "gain_error_pct": ((prepared.full_scale_p + prepared.full_scale_n) / 2 / run.vref - 1) * 100,

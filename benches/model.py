@@ -152,8 +152,7 @@ def figures(run):
     cmim_sigma = unit_mismatch_sigma(os.environ["PDK_ROOT"])
     with open(os.path.join(converter.ROOT, "rtl", "residue_table.svh")) as header:
         typical_table = measure.committed_table(header.read())
-    common = (run.vref / 2, run.vref / 2 + run.vref / 4, run.vref / 2 + run.vref / 6)
-    nominal = model_runner.Parameters(steps["p"], steps["n"], common, trips[0], sigma_mv * 1e-3, sigma_ktc, lsb_v,
+    nominal = model_runner.Parameters(steps["p"], steps["n"], converter.common_modes(run.vref), trips[0], sigma_mv * 1e-3, sigma_ktc, lsb_v,
                                       typical_table, N_DELAY, seed=1)
     vvp = model_runner.compile_model(run.folder)
     full_scale = (full_scale_p + full_scale_n) / 2

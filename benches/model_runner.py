@@ -81,12 +81,18 @@ def read_output(text, expected):
 def run(vvp, parameters, inputs, folder, name):
     """Run the model on a list of inputs (differential V, or "reset"), and return its conversions."""
     os.makedirs(folder, exist_ok=True)
-    paths = {kind: os.path.join(folder, f"{name}.{kind}") for kind in ("params", "inputs", "out")}
-    with open(paths["params"], "w") as output:
+    path = os.path.join(folder, f"{name}.params")
+    with open(path, "w") as output:
         output.write(parameters.text())
+    return run_file(vvp, path, inputs, folder, name)
+
+
+def run_file(vvp, params_path, inputs, folder, name):
+    """The same from a parameter file already written."""
+    paths = {kind: os.path.join(folder, f"{name}.{kind}") for kind in ("inputs", "out")}
     with open(paths["inputs"], "w") as output:
         output.write("\n".join(item if item == "reset" else f"{item:.9g}" for item in inputs) + "\n")
-    done = subprocess.run(["vvp", "-n", vvp, f"+params={paths['params']}", f"+inputs={paths['inputs']}",
+    done = subprocess.run(["vvp", "-n", vvp, f"+params={params_path}", f"+inputs={paths['inputs']}",
                            f"+out={paths['out']}"], capture_output=True, text=True, cwd=folder)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise MeasureError(f"model run {name} failed: {(done.stdout + done.stderr).strip()[-400:]}")

@@ -72,7 +72,9 @@ class TripPoint(unittest.TestCase):
                 converter.read_trip_mv(text)
 
     def test_deck_at_the_final_common_mode(self):
-        common = dc.final_common_v(1.2)
+        start, highest, common = converter.common_modes(1.2)
+        self.assertAlmostEqual(start, 0.6)
+        self.assertAlmostEqual(highest, 0.9)
         self.assertAlmostEqual(common, 0.8)
         body = converter.trip_point_body(FakeRun(), common)
         self.assertIn("vinp sourcep 0 dc 0.8\n", body)
