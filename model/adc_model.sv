@@ -149,7 +149,7 @@ module adc_model;
         delay_line[0] = est;
     endtask
 
-    // parameter file: one name a line followed by its values
+    // parameter file: one name a line followed by its values, or a comment line starting with #
 
     function automatic real number(input integer file, input string name);
         real value;
@@ -168,7 +168,9 @@ module adc_model;
             $fatal(1, "adc_model: cannot open parameter file %s", path);
         seen = '0;
         while ($fscanf(file, "%s", name) == 1) begin
-            if (name == "step_p") begin
+            if (name.substr(0, 0) == "#")
+                void'($fgets(name, file));
+            else if (name == "step_p") begin
                 for (entry = 0; entry < GROUPS; entry++)
                     step_p[entry] = number(file, name);
                 seen[0] = 1;

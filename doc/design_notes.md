@@ -438,3 +438,36 @@ Fix: the conversion runs of the dc and loop benches start from rest (`uic`, ever
 supplies on) inside the sequencer's reset. The startup bench shows the bootstrap charged within one
 sample after power-up, and the dc bench's first conversion follows a full track phase. With the start from rest the
 one-ohm resistor was no longer needed, and the noise source is a bare source again.
+
+## Sequencer bench
+
+The sequencer bench runs rtl/sequencer.sv in Icarus with adc_analog, the analog part in real
+numbers on adc_model's own functions, and compares every published conversion with a second
+adc_model whose convert() gets the same input. Both models load one parameter file (a typical
+corner's figures typed for the test, in tests/cases/sequencer_bench; the model's loader now skips
+comment lines starting with #), so they share the table and the seed. The analog part takes the two
+kT/C draws when `sample` falls and one comparator draw on each rising edge of cmp_clk, 28 a
+conversion, which is the order in which convert() draws. The runs with noise on therefore compare
+draw for draw, and a sequencer that clocked the comparator once too often would put the draws out
+of step and fail the conversions after it.
+
+The bench runs N = 1, 6, 0 and 12, each with noise off and on, over 32 conversions after reset. For
+each conversion it checks dout, est, ones and the injection code read from injp and injn at the
+first trial against the model. It also checks that dout_valid comes exactly 28 decisions after the
+last one, and, without the model, that the injection code equals the published estimate N
+conversions earlier (8 for N = 12, and 0 for N = 0 or before the line has filled). Each run fails if
+no conversion tells tap N from tap N + 1, since a 1 - z^-7 sequencer would then pass, and if the
+estimates do not take both signs. It also fails if anything publishes before the first full
+conversion after reset, or if the sequencer's table differs from the parameter file's. A run of
+`signoff sim signoff/adc.toml sequencer_bench --corner tt --samples 0 -j 1` (RTL in Icarus with the
+real-number model) gave 1968 checks and 0 failures. With the planted fault, which reads tap N + 1,
+applied in a temporary copy, the bench command found 564 failures, none of them in the two N = 0
+runs. In temporary copies, swapped
+injection sides, a dout_valid without the reset flag and N = 12 clamped to 7 also failed, and so did
+an analog part that skipped one kT/C draw, in the runs with noise on only.
+
+**Unknown outputs that were known.** The first run failed the unknown check in every conversion,
+although dout, est and ones matched the model under ===. Icarus 13.0 returned 1 from
+`$isunknown({dout, est, ones})` on known values, and in a small test the result depended on the
+operands and on where the call stood. The bench and adc_analog now compare the reduction XOR of a
+concatenation with x, which gave the right answer in every case of that test.
