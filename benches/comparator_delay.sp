@@ -65,10 +65,17 @@ while which < 2
 * The bracket is off centre so that no firing sees exactly zero input, where a nominal latch can stay balanced.
   let low = -0.0999
   let high = 0.1001
+  let firings = 15
+* The second common mode moves the trip point by a few mV at most, so its search starts around the first.
+  if which > 0
+    let low = trip - 0.00999
+    let high = trip + 0.01001
+    let firings = 11
+  end
   let moved_low = 0
   let moved_high = 0
   let count = 0
-  while count < 15
+  while count < firings
     let middle = (low + high)/2
     let levelp = common + middle/2
     let leveln = common - middle/2
@@ -198,7 +205,7 @@ if broken = 0
   echo "decision_ns = $&slowest"
   echo "hold_ns = $&shortest_hold"
 else
-  echo "Error: a firing decided the wrong way, left the outputs undecided, kept its decision through the next evaluation, or the trip point lies outside 100 mV"
+  echo "Error: a firing decided the wrong way, left the outputs undecided, kept its decision through the next evaluation, or the trip point lies outside its bracket"
 end
 .endc
 .end

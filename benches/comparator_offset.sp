@@ -55,10 +55,17 @@ while which < 3
 * The bracket is off centre so that no firing sees exactly zero input, where a nominal latch can stay balanced.
   let low = -0.0999
   let high = 0.1001
+  let firings = 15
+* The later common modes move the trip point by a few mV at most, so their search starts around the first.
+  if which > 0
+    let low = trips[0] - 0.00999
+    let high = trips[0] + 0.01001
+    let firings = 11
+  end
   let moved_low = 0
   let moved_high = 0
   let count = 0
-  while count < 15
+  while count < firings
     let middle = (low + high)/2
     let levelp = common + middle/2
     let leveln = common - middle/2
@@ -103,7 +110,7 @@ if broken = 0
   echo "shift_highest_mv = $&shift_highest"
   echo "shift_final_mv = $&shift_final"
 else
-  echo "Error: a firing left the outputs undecided, or a trip point lies outside 100 mV"
+  echo "Error: a firing left the outputs undecided, or a trip point lies outside its bracket"
 end
 .endc
 .end
