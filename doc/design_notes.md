@@ -471,3 +471,64 @@ although dout, est and ones matched the model under ===. Icarus 13.0 returned 1 
 `$isunknown({dout, est, ones})` on known values, and in a small test the result depended on the
 operands and on where the call stood. The bench and adc_analog now compare the reduction XOR of a
 concatenation with x, which gave the right answer in every case of that test.
+
+## Model
+
+model/adc_model.sv follows the converter one conversion at a time. The input and the delayed
+injection are sampled with a kT/C draw on each plate, and the ten trials move the group steps that
+the weight run measured on each side, exactly as the sequencer moves the controls. Every comparison
+adds a fresh Gaussian draw of the firing sigma and compares against the trip point at its own
+common mode, interpolated between the start, highest and final trip points of one mismatch seed.
+The 18 firings count ones on the held residue, and the table, centring, clipping and delay line are
+those of the sequencer. The noise switch zeroes the draws and nothing else.
+
+The model bench takes every parameter from its own block runs at the corner: the weight run of
+adc_core, the comparator_noise deck, an ac run of the array for the sampled capacitance (4.4 pF a
+side, 30.6 uV of kT/C at tt), and the comparator_offset deck with the kit's mismatch libraries and
+seeds 1 to 10. Each seed's trip points go with one array drawn from the kit's cap_cmim mismatch
+coefficient (1 % over the square root of the area, read from the kit's model file), so the seed
+carries both the comparator's shift and the DAC's unit mismatch. For each seed the model runs 64
+conversions of warm-up and 8192 of a -1 dBFS sine at 1365/8192 fs (333.25 kHz), with the corner's
+table, with the typical table of the chip, and with injection off. SNDR and SFDR are read in the
+79 kHz band around fs/6 from an unwindowed FFT of the codes. The bench prints the worst seed and the
+worse table, and the gain on that same seed and table.
+
+**Unit mismatch sets the worst seed.** At tt the worst of ten seeds gives 69.1 dB with injection and
+66.5 dB without, and seed 3 is the worst at every corner. Its comparator shift is small (0.24 mV),
+but its drawn array limits the SFDR to 73.7 dB. A tone near fs/6 makes the DAC's error pattern
+repeat every six samples, so its odd harmonics alias back into the band around fs/6 instead of
+spreading over the Nyquist band, and the unshaped DAC error weighs on the band-pass SNDR more than
+it would on a low-pass one.
+
+**Injection gain under 3 dB (open).** The model bench gives 2.55, 2.86 and 2.62 dB at tt, slow and
+fast on the worst seed (`signoff sim signoff/adc.toml model --corner C`, extracted comparator, the
+other blocks schematic). The injection removes only the part of the residue that the estimate knows.
+With 0.87 mV of firing noise, 0.38 LSB, the counts saturate at 0 or 18 for residues more than about
+0.8 LSB from the threshold, and the estimate's in-loop error is 0.25 LSB rms against 0.29 LSB for the
+residue itself. The same seed with a larger sigma (and its own table) gives 3.36 dB at 1.2 mV and
+4.28 dB at 1.5 mV, while the band-pass SNDR stays above 66 dB. The gain row therefore waits on the
+comparator noise, which stays under its floor (Comparator, above).
+
+**End counts of the table.** tools/residue_table.py has two bounds for the counts 0 and 18: half a
+count inside, and the mean residue within one LSB that gives the count, never inside its
+neighbour's entry. The model bench builds both tables at the corner's sigma, runs the model with
+each, and keeps the one with the smaller rms error of the estimate against the residue that the
+firings see, every conversion included (residues beyond one LSB too). At the sigmas of this
+comparator the two bounds round to the same entries (3 quarters for 18 ones at every corner), so
+both give 0.249 LSB at tt, and the bench keeps half a count, which is also the committed table's
+bound. The bounds part at larger sigma: at 2.0 mV the mean residue is 3.4 quarters and the
+neighbour's 5.4, and at 0.455 mV the mean residue gives 3 against 2.
+
+**Agreement with the transistors.** The dc bench runs the model with noise off on its own four
+inputs, with its own weight run, table and nominal trip points at the three common modes, and
+compares the first two codes of each input. At tt the codes are equal (model_diff_lsb = 0).
+
+**Residue read against the trip point.** The first model bench printed an rms estimate error of
+8.8 LSB. The model logged the top-plate residue against the last threshold, while the firings see it
+against the comparator's trip point, and a seed's trip point of -19 mV is about 8 LSB. The model now
+logs the residue less the trip point at the final common mode.
+
+**Model speed.** Icarus took 15 s for 16384 conversions when every comparison summed the thirteen
+group steps of each side. The trials now add the step of the group that moves, as the circuit does,
+which halved the time, and the record is 8192 conversions. The whole bench takes about 310 to 380 s
+of CPU at a corner, most of it in the ten offset runs, which run four at a time.
