@@ -7,7 +7,7 @@ CONFIG := signoff/adc.toml
 # LSB of the typical weight run (dc bench at tt, FS 1186.9 mV), for the committed table
 TYPICAL_LSB_MV := 2.3182
 
-.PHONY: all converter check unit rtl regenerate noise-record crossings crossings-run crossings-doc layout layout-check layout-plot clean
+.PHONY: all converter check unit rtl regenerate noise-record crossings crossings-run crossings-doc layout layout-check layout-plot comparator-delays sequencer-flow clean
 
 all: check
 
@@ -22,10 +22,13 @@ check: unit rtl regenerate
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Synthesis instantiates the kit's clock gate, so Yosys reads the kit's cells as black boxes first.
+STDCELL_TYPICAL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -I rtl -o build/rtl/sequencer.vvp rtl/sequencer.sv rtl/sequencer_cosim.sv
-	yosys -q -p "read_slang -I rtl rtl/sequencer.sv --top sequencer; synth -top sequencer; check -assert"
+	yosys -q -p "read_liberty -lib $(STDCELL_TYPICAL); read_slang -I rtl rtl/sequencer.sv --top sequencer; synth -top sequencer; check -assert"
 
 # generated files must equal what their generators write
 regenerate:
@@ -57,6 +60,19 @@ layout-check: layout
 
 layout-plot: layout
 	$(PYTHON) tools/layout_plot.py build/gds/comparator.gds doc/plots/comparator_layout.png --width 360
+
+# Input delays of the comparator's outputs for the sequencer's flow, from the extracted comparator at
+# slow and fast. The include is committed, so rerun this after a change to the comparator.
+comparator-delays: layout-check
+	rm -rf build/comparator_delays
+	$(SIGNOFF) sim signoff/comparator.toml comparator_delay --corner slow --samples 0 -j 1 --out build/comparator_delays/slow
+	$(SIGNOFF) sim signoff/comparator.toml comparator_delay --corner fast --samples 0 -j 1 --out build/comparator_delays/fast
+	$(PYTHON) tools/comparator_delays.py --runs build/comparator_delays --output flow/comparator_delays.sdc \
+	  --source "make comparator-delays at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches layout signoff || echo ' with local changes')"
+
+# the sequencer through the stock flow, in build/flow
+sequencer-flow:
+	$(PYTHON) flow/sequencer_flow.py
 
 # refresh the typical noise record from a comparator_noise run
 noise-record:

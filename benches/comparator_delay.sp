@@ -35,6 +35,7 @@ let commons[0] = $&start
 let commons[1] = $&highest
 let delays = vector(4)
 let holds = vector(4)
+let responses = vector(4)
 let half = $&supply/2
 let swing = 0.9*$&supply
 let common = 0
@@ -121,21 +122,31 @@ while which < 2
 
 * The decision must outlast the capture edge, where the clock falls and the comparator resets.
 * It is held until the next evaluation, 100 mV below the trip point, decides the other way; a
-* strong input decides fastest, so this is the shortest hold.
+* strong input decides fastest, so this is the shortest hold. Timed from that evaluation's clock
+* edge, it is also the fastest response of the outputs, the sequencer's least input delay.
   let capture_rising = -1
   let lost_rising = -1
+  let evaluate_rising = -1
   meas tran capture_rising when v(clk)=$&half fall=2
   meas tran lost_rising when v(outp)=$&half fall=1 td=$&capture_rising
+  meas tran evaluate_rising when v(clk)=$&half rise=3
   if capture_rising < 0
     let broken = 1
   end
   if lost_rising < capture_rising
     let broken = 1
   end
+  if evaluate_rising < capture_rising
+    let broken = 1
+  end
+  if lost_rising < evaluate_rising
+    let broken = 1
+  end
   if v(outp)[length(v(outp)) - 1] > half
     let broken = 1
   end
   let holds[2*which + 0] = lost_rising - capture_rising
+  let responses[2*which + 0] = lost_rising - evaluate_rising
   if preset_rising > half
     let broken = 1
   end
@@ -167,18 +178,27 @@ while which < 2
 * strong input decides fastest, so this is the shortest hold.
   let capture_falling = -1
   let lost_falling = -1
+  let evaluate_falling = -1
   meas tran capture_falling when v(clk)=$&half fall=2
   meas tran lost_falling when v(outn)=$&half fall=1 td=$&capture_falling
+  meas tran evaluate_falling when v(clk)=$&half rise=3
   if capture_falling < 0
     let broken = 1
   end
   if lost_falling < capture_falling
     let broken = 1
   end
+  if evaluate_falling < capture_falling
+    let broken = 1
+  end
+  if lost_falling < evaluate_falling
+    let broken = 1
+  end
   if v(outn)[length(v(outn)) - 1] > half
     let broken = 1
   end
   let holds[2*which + 1] = lost_falling - capture_falling
+  let responses[2*which + 1] = lost_falling - evaluate_falling
   if preset_falling > half
     let broken = 1
   end
@@ -195,8 +215,10 @@ end
 if broken = 0
   let slowest = vecmax(delays)*1e9
   let shortest_hold = vecmin(holds)*1e9
+  let fastest = vecmin(responses)*1e9
   echo "decision_ns = $&slowest"
   echo "hold_ns = $&shortest_hold"
+  echo "response_ns = $&fastest"
 else
   echo "Error: a firing decided the wrong way, left the outputs undecided, kept its decision through the next evaluation, or the trip point lies outside 100 mV"
 end
