@@ -97,8 +97,12 @@ module sequencer #(
         else
             cmp_enable <= (cycle >= FIRST_TRIAL - 1) && (cycle < LAST_CYCLE);
 
-    // Gated by hand here; synthesis must map this to the kit's clock-gating cell.
-    assign cmp_clk = cmp_enable & ~clk;
+    // The kit's clock gate latches its enable while its clock input is low and has no reset, so
+    // run_n also holds that input low. Reset then stops cmp_clk at once and cmp_clk stays known
+    // from power-up, as with the plain gate cmp_enable & ~clk.
+    wire gate_clock = ~clk & run_n;
+
+    sequencer_clock_gate comparator_gate (.clk(gate_clock), .enable(cmp_enable), .gated(cmp_clk));
 
     // trials and bottom plates
     always_ff @(posedge clk or negedge run_n)
@@ -190,5 +194,26 @@ module sequencer #(
                 injn[unit] <= !(inject > 0 && unit <= inject);
             end
         end
+
+endmodule
+
+// Clock gate: the kit's latch-based cell in synthesis, and the same latch and AND gate in simulation
+module sequencer_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+    logic held;
+
+    always_latch
+        if (!clk)
+            held = enable;
+
+    assign gated = clk & held;
+`endif
 
 endmodule

@@ -438,3 +438,80 @@ Fix: the conversion runs of the dc and loop benches start from rest (`uic`, ever
 supplies on) inside the sequencer's reset. The startup bench shows the bootstrap charged within one
 sample after power-up, and the dc bench's first conversion follows a full track phase. With the start from rest the
 one-ohm resistor was no longer needed, and the noise source is a bare source again.
+
+## Sequencer in the stock flow
+
+flow/sequencer_flow.py runs the kit's stock OpenROAD flow on rtl/sequencer.sv with flow/config.mk,
+then times the routed layout in one OpenSTA session for each corner, with that corner's Liberty
+alone and the flow's own extraction. The constraints are in flow/constraint.sdc. The clock is
+60 MHz, the flow repairs against the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+together, and a 5 % derate (early 0.95, late 1.05) on every cell and net delay is part of the SDC,
+so the repairs and the reported slack both include it. rst_n and n_delay are false paths, since the
+release of rst_n goes through the two-stage synchroniser and n_delay is static.
+
+cmp_clk leaves the sequencer as a forwarded clock, a generated clock on its output port, and the
+comparator's outputs count from its rising edge. The comparator evaluates while cmp_clk is high and
+holds its decision until its next evaluation decides, so cmp_outp and cmp_outn change only between
+a least and a largest delay after that edge:
+
+| Delay | Value | Derived from |
+| --- | --- | --- |
+| largest | 4.372 ns | decision at 1 mV past the trip point, 3.974 ns at slow, plus 10 % |
+| least | 1.061 ns | response to 100 mV of the opposite sign, 1.327 ns at fast, less 20 % |
+
+Both come from comparator_delay on the extracted comparator (`make comparator-delays`, which runs
+signoff/comparator.toml at slow and fast and writes flow/comparator_delays.sdc). The decision is
+timed to 90 % of the output swing and the response to half the supply. The 10 % covers mismatch,
+since the worst of 40 samples at slow decided in 4.14 ns against 3.98 ns nominal in the CI run of
+commit 9ef99e0. The response is the third evaluation that the deck already ran for the hold
+measure, now also printed as response_ns. A full-scale first trial decides somewhat faster than
+100 mV, which the 20 % covers. After a change to the comparator, the include must be made again.
+
+The clock gate `cmp_enable & ~clk` is now the kit's latch-based gate sg13g2_lgcp_1 in synthesis
+(`ifdef SYNTHESIS`), and the same latch and AND gate in simulation. Its clock input is `~clk & run_n`.
+The latch has no reset and holds its enable while its clock input is low, so without run_n a reset
+in the low half of clk would leave cmp_clk high until the next rising edge, and cmp_clk would be
+unknown from power-up until the first one. With run_n, cmp_clk behaves at the ports exactly as the
+plain gate did (the golden Icarus log of tests/cases/sequencer_run is unchanged). Yosys in
+`make rtl` reads the kit's Liberty as black boxes, because yosys-slang defines SYNTHESIS itself.
+
+The sequencer_flow bench at tt (`signoff sim signoff/adc.toml sequencer_flow --corner tt --samples 0
+-j 1`) gave these figures, in 126 s wall and 174 s CPU on two cores:
+
+| Corner | Setup slack | Hold slack | Reported |
+| --- | --- | --- | --- |
+| slow | 2.255 ns | 0.288 ns | 0.288 ns |
+| fast | 3.249 ns | 0.122 ns | 0.122 ns |
+
+The detailed router left no violation. Hold sets both figures, and the worst setup path at slow
+runs from cmp_outp into the firing count. The outputs to the analog blocks carry no output delay in
+the flow. Read from the same routed layout at slow, the DAC controls reach their ports 1.17 to
+1.22 ns after the rising clock edge and cmp_clk rises 0.71 ns after the falling edge, so the DAC
+has about 7.8 ns from a control edge, less its drivers' delay, before the comparator is clocked.
+The d_cosim wrapper assumes 0.25 ns for both, a window of 8.33 ns.
+
+**Comparator clock latency through the reset register.** The first run defined cmp_clk with
+`-divide_by 1 -invert`. OpenSTA then took as its latency a path from clk through the run_n register
+and its buffer chain into the gate, 3.64 ns at slow against 0.72 ns through the clock path alone.
+The flow saw -0.91 ns on the comparator paths after global routing, spent 89 s in repair and could
+not fix it. cmp_clk is now a `-combinational` generated clock, which follows only the clock path
+through the gate, and the same layout gave +2.52 ns on that path.
+
+**Flow time.** At 35 % core utilization the flow took 184 s, 93 s of it in detailed routing, where
+a few routing regions took most of the time. At 50 % it took 235 s. At 25 % (the setting kept) it
+took 151 s on a loaded machine and 126 s in the signoff run above, with the same figures.
+
+## Sequencer reset test
+
+benches/sequencer_reset.sv asserts reset at power-up and three more times while the sequencer runs
+from a 5-bit LFSR pattern of complementary decisions: in cycle 6 of a conversion during the trials,
+in cycle 20 during the firings (both while cmp_clk is high), and as a 4 ns pulse in the track phase
+with no clock edge inside. n_delay is 6, 1, 3 and 15 after the four resets. Every output bit is
+sampled 1 ns after each edge of clk and 1 ns after each edge of rst_n, and every unknown bit counts
+in unknown_outputs. The same samples give release_errors: until the first full conversion after a
+release has ended, the sampler must hold, dout_valid must stay low, and no conversion within the
+first N may inject (the delay line is cleared). The run gives 0 and 0.
+
+tests/test_sequencer_reset.py patches a copy of the RTL with two deliberate bugs and runs the bench
+on it. With est's reset removed it finds 304 unknown bits, and with the flag that holds back the
+first result dropped it finds release errors and no unknown bit.
