@@ -55,7 +55,7 @@ module adc_analog #(
             // Icarus 13 can return 1 from $isunknown on a known concatenation, so the parity is used
             if ((^{ctlp, ctln, injp, injn}) === 1'bx)
                 unknown_controls++;
-            decision = model.decide(sampled_p + model.dac_p({ctlp, injp}), sampled_n + model.dac_n({ctln, injn}));
+            decision = model.decide(sampled_p + model.dac({ctlp, injp}, 1'b0), sampled_n + model.dac({ctln, injn}, 1'b1));
             decisions++;
             cmp_outp <= #(DECISION_NS) decision;
             cmp_outn <= #(DECISION_NS) !decision;

@@ -66,18 +66,11 @@ module adc_model;
 
     // DAC: every group away from its start state adds its step to its own top plate
 
-    function automatic real dac_p(input logic [GROUPS-1:0] controls);
-        dac_p = 0.0;
+    function automatic real dac(input logic [GROUPS-1:0] controls, input logic n_side);
+        dac = 0.0;
         for (int group = 0; group < GROUPS; group++)
             if (controls[GROUPS-1-group] != START[GROUPS-1-group])
-                dac_p += step_p[group];
-    endfunction
-
-    function automatic real dac_n(input logic [GROUPS-1:0] controls);
-        dac_n = 0.0;
-        for (int group = 0; group < GROUPS; group++)
-            if (controls[GROUPS-1-group] != START[GROUPS-1-group])
-                dac_n += step_n[group];
+                dac += n_side ? step_n[group] : step_p[group];
     endfunction
 
     // +k moves k quarter units of the n side to vrefn, -k k units of the p side
@@ -120,8 +113,8 @@ module adc_model;
         injn = injection_units(injected, 1'b1);
 
         // ten trials; after each of the first nine the higher side moves down or the lower side up
-        top_p = sampled_p + dac_p({ctlp, injp});
-        top_n = sampled_n + dac_n({ctln, injn});
+        top_p = sampled_p + dac({ctlp, injp}, 1'b0);
+        top_n = sampled_n + dac({ctln, injn}, 1'b1);
         code = 0;
         for (int bit_index = 9; bit_index >= 0; bit_index--) begin
             decision = decide(top_p, top_n);
