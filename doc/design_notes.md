@@ -506,8 +506,12 @@ other blocks schematic). The injection removes only the part of the residue that
 With 0.87 mV of firing noise, 0.38 LSB, the counts saturate at 0 or 18 for residues more than about
 0.8 LSB from the threshold, and the estimate's in-loop error is 0.25 LSB rms against 0.29 LSB for the
 residue itself. The same seed with a larger sigma (and its own table) gives 3.36 dB at 1.2 mV and
-4.28 dB at 1.5 mV, while the band-pass SNDR stays above 66 dB. The gain row therefore waits on the
-comparator noise, which stays under its floor (Comparator, above).
+4.28 dB at 1.5 mV, while the band-pass SNDR stays above 66 dB. The DAC's unit mismatch takes a
+further part, because it is not shaped: at fast, the ten seeds redrawn with half the kit's cmim
+sigma give 3.27 dB on the worst seed, and with none 3.35 dB (the block runs of one model bench run
+at fast, the model rerun by hand). The gain row therefore waits on the comparator noise, which stays
+under its floor (Comparator, above), and a larger unit capacitor would add margin once the array is
+drawn.
 
 **End counts of the table.** tools/residue_table.py has two bounds for the counts 0 and 18: half a
 count inside, and the mean residue within one LSB that gives the count, never inside its
