@@ -23,7 +23,8 @@ later into the DAC through a quarter-LSB capacitor section. The residue is then 
 | dac_drivers | circuits/dac_drivers.sp | one bottom-plate inverter per group on vrefp and vrefn, tapered predrivers on vdd |
 | comparator | circuits/comparator.sp, drawn by layout/comparator.py | double-tail dynamic comparator, cascoded NMOS pair behind rhigh gate resistors, biased tail, decision held in a set-reset latch; simulated extracted |
 | adc_core | circuits/adc_core.sp | the four blocks wired, with estimated wire loads |
-| sequencer | rtl/sequencer.sv | timing, SAR register, firing count, residue table, delay line, injection code |
+| sequencer | rtl/sequencer.sv | timing, SAR register, firing count, residue table, delay line, injection code, the kit's clock gate for the comparator clock |
+| model | model/adc_model.sv, model/adc_analog.sv | real-number model of the converter, and its analog part around the RTL sequencer |
 
 ## Results
 
@@ -77,8 +78,9 @@ built yet, so the SNDR rows and the model agreement have no figure.
 
 ## Use
 
-The tools are ngspice 45 with Icarus Verilog (for the sequencer inside ngspice through d_cosim),
-Yosys with read_slang, Python 3 with NumPy, and the IHP SG13G2 kit under `PDK_ROOT`. The project
+The tools are ngspice 45 with Icarus Verilog (for the sequencer inside ngspice through d_cosim, and
+for the model), Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`,
+Python 3 with NumPy, and the IHP SG13G2 kit under `PDK_ROOT`. The project
 also needs `signoff`, the sign-off command of this workplace, which runs the benches at every
 corner and mismatch sample and judges each figure against signoff/adc.limits.toml. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -93,6 +95,9 @@ From a fresh clone:
 | `make crossings` | the block benches once at four corner crossings, outside CI, with the figures written into doc/crossings.md |
 | `make layout-check` | draws the comparator core into build/gds/comparator.gds, extracts it and checks its matched nodes |
 | `make layout-plot` | writes doc/plots/comparator_layout.png from the GDS |
+| `make model-figures` | runs the model bench once at tt and then the model's longer records (SNDR against level, the N = 1 and N = 0 modes, linearity, count histogram), writing doc/model_figures.md and its plots |
+| `make comparator-delays` | times the extracted comparator at slow and fast and writes the sequencer flow's input delays, flow/comparator_delays.sdc |
+| `make sequencer-flow` | the sequencer through the kit's stock OpenROAD flow in build/flow, printing slack and router violations |
 | `bash .ci/run` | installs what is missing, runs `make check` and `make layout-check`, runs `signoff run` on every configuration in signoff/ with each bench's run time, and prints signoff/pending |
 
 `make noise-record` refreshes rtl/noise_tt.rec from a typical comparator_noise run, and
@@ -104,7 +109,9 @@ From a fresh clone:
 | --- | --- |
 | circuits/ | one block a file, and the DAC generator |
 | rtl/ | the sequencer, its d_cosim wrapper and the generated typical residue table |
-| benches/ | ngspice decks, the whole-converter benches (dc.py, loop.py) and their measurement code |
+| model/ | the real-number model, its runner for lists of inputs, and its analog part for the sequencer bench |
+| flow/ | the stock-flow script of the sequencer, its settings and constraints |
+| benches/ | ngspice decks, the whole-converter benches (dc.py, loop.py), the model bench (model.py), the sequencer's Icarus benches and their measurement code |
 | layout/ | the comparator core's layout script |
 | tools/ | the residue table tool, the kit-rule check, the matched-node check, the crossings tables, the CI run-time report and the plots |
 | signoff/ | the configuration, the specification's limits (a copy of the locked file) and the pending list |
