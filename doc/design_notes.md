@@ -494,7 +494,7 @@ table, with the typical table of the chip, and with injection off. SNDR and SFDR
 worse table, and the gain on that same seed and table.
 
 **Unit mismatch sets the worst seed.** At tt the worst of ten seeds gives 69.1 dB with injection and
-66.5 dB without, and seed 3 is the worst at every corner. Its comparator shift is small (0.24 mV),
+66.5 dB without, and seed 3 is the worst at every corner. Its comparator shift is small (0.07 mV, highest less start),
 but its drawn array limits the SFDR to 73.7 dB. A tone near fs/6 makes the DAC's error pattern
 repeat every six samples, so its odd harmonics alias back into the band around fs/6 instead of
 spreading over the Nyquist band, and the unshaped DAC error weighs on the band-pass SNDR more than
