@@ -7,7 +7,7 @@ CONFIG := signoff/adc.toml
 # LSB of the typical weight run (dc bench at tt, FS 1186.9 mV), for the committed table
 TYPICAL_LSB_MV := 2.3182
 
-.PHONY: all converter check unit rtl regenerate noise-record crossings crossings-run crossings-doc layout layout-check layout-plot clean
+.PHONY: all converter check unit rtl regenerate noise-record crossings crossings-run crossings-doc layout layout-check layout-plot model-figures model-plots clean
 
 all: check
 
@@ -89,6 +89,20 @@ crossings-run:
 
 crossings-doc:
 	$(PYTHON) tools/crossings.py --config $(CROSSINGS) --runs build/crossings --doc doc/crossings.md
+
+# datasheet figures of the model at tt: one model bench run, then the model on the parameter files it
+# wrote; doc/model_figures.md and the plots are rewritten, the data stays in build/model-figures.
+# The current for the figure of merit is an input, from a loop bench run at tt.
+SUPPLY_UA ?= 27.42
+SUPPLY_SOURCE ?= supply_ua of the loop bench at tt at commit 870e36a, from signoff sim signoff/adc.toml loop --corner tt --samples 0 -j 1, with the comparator extracted and the other blocks from their schematics
+MODEL_FIGURE_JOBS ?= 3
+
+model-figures: layout
+	$(PYTHON) tools/model_figures.py --out build/model-figures --doc doc/model_figures.md --plots doc/plots \
+	  --supply-ua $(SUPPLY_UA) --supply-source "$(SUPPLY_SOURCE)" --jobs $(MODEL_FIGURE_JOBS)
+
+model-plots:
+	$(PYTHON) tools/model_figures.py --plots-only --out build/model-figures --plots doc/plots
 
 clean:
 	rm -rf build

@@ -43,3 +43,11 @@ def sfdr_db(record, signal_bin, band):
     if others.size == 0 or others.max() == 0:
         raise MeasureError("no other bin in the band")
     return float(10 * np.log10(signal / others.max()))
+
+
+def low_band_bins(samples, width_hz, sample_rate_hz):
+    """First and last FFT bin of a band from DC. The DC bin itself is left out, as the record's mean is."""
+    high = int(np.floor(width_hz / sample_rate_hz * samples))
+    if not 1 <= high < samples // 2:
+        raise MeasureError(f"band of {width_hz} Hz from DC lies outside the record's bins")
+    return 1, high
