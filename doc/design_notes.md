@@ -471,3 +471,32 @@ although dout, est and ones matched the model under ===. Icarus 13.0 returned 1 
 `$isunknown({dout, est, ones})` on known values, and in a small test the result depended on the
 operands and on where the call stood. The bench and adc_analog now compare the reduction XOR of a
 concatenation with x, which gave the right answer in every case of that test.
+
+## Model figures
+
+**No comparator GDS in a fresh tree.** The first model bench run for the datasheet figures stopped
+before any simulation, because the comparator has a layout key and build/gds/comparator.gds did not
+exist yet. Only `make layout` writes it, so `make model-figures` now depends on that target.
+
+**Model runs given a relative path.** The first figures run failed on its first model run with
+"Unable to open input file". model_runner starts vvp inside the run folder, and the compiled model
+had been named relative to the project's root. tools/model_figures.py now makes its folders
+absolute before it compiles the model.
+
+**Linearity set by the trip point's shift.** With noise off and N = 0, the worst of the ten seeds
+(seed 8) gives 0.61 LSB of INL and 0.67 LSB of DNL. Its trip point rises by 1.68 mV (0.72 LSB) from
+the start to the highest common mode, so the early and late trials compare against different
+thresholds, which acts as a bit-weight error. With the same seed's trip point held at its start
+value, the INL falls to 0.12 LSB, and the DAC's unit mismatch alone gives at most 0.20 LSB of INL
+and 0.27 LSB of DNL over the ten seeds. This is the open offset-shift row, seen in linearity, and it
+has no fix of its own yet.
+
+**Injection gain that falls with level.** On the model bench's worst seed (seed 3) the injection
+gains 2.9 to 4.0 dB from -60 to -10 dBFS, but only 2.5 dB at -1 dBFS, the level of the
+specification's row, while seed 1 gains 3.6 dB there. Seed 3 has the lowest SFDR of the ten (74.9
+dB on the 65536-sample record, against 94.0 dB for seed 1) and the largest DNL of the DAC alone. The
+fifth and seventh harmonics of a tone at fs/6 fold back beside it (333.28 and 333.41 kHz, at -75.9
+and -81.9 dBFS), and they are the same with and without injection, because the shaping acts on the
+residue only. As the harmonics grow with level they take a larger share of the in-band error, so
+the gain falls. At tt the injection_gain row therefore misses on this seed's DAC mismatch rather
+than on the estimator, which still gains more than 3 dB at low levels.
