@@ -498,5 +498,5 @@ dB on the 65536-sample record, against 94.0 dB for seed 1) and the largest DNL o
 fifth and seventh harmonics of a tone at fs/6 fold back beside it (333.28 and 333.41 kHz, at -75.9
 and -81.9 dBFS), and they are the same with and without injection, because the shaping acts on the
 residue only. As the harmonics grow with level they take a larger share of the in-band error, so
-the gain falls. At tt the injection_gain row therefore misses on this seed's DAC mismatch rather
-than on the estimator, which still gains more than 3 dB at low levels.
+the gain falls. At tt the injection_gain row therefore misses mostly on this seed's DAC mismatch
+rather than on the estimator, whose gain averages 3.6 dB from -60 to -10 dBFS.
