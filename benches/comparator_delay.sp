@@ -82,7 +82,7 @@ while which < 2
     let leveln = common - middle/2
     alter @vinp[pwl] = [ 0 $&levelp 10n $&levelp 10.5n $&levelp ]
     alter @vinn[pwl] = [ 0 $&leveln 10n $&leveln 10.5n $&leveln ]
-    tran 50p 9.3n
+    tran 100p 9.3n
     let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
     * A firing within 1 mV of the trip point may still be balanced when the outputs are read. It then
     * counts by the sign it shows, which moves the trip point by less than the bracket. Further out it
@@ -122,7 +122,7 @@ while which < 2
   let lastn = common - third/2
   alter @vinp[pwl] = [ 0 $&levelp 10n $&levelp 10.5n $&nextp 27n $&nextp 27.5n $&lastp ]
   alter @vinn[pwl] = [ 0 $&leveln 10n $&leveln 10.5n $&nextn 27n $&nextn 27.5n $&lastn ]
-  tran 20p 40n
+  tran 50p 40n
   meas tran preset_rising find v(outp) at=9.2n
   meas tran held_rising find v(outp) at=25.9n
   meas tran delay_rising trig v(clk) val=$&half rise=2 targ v(outp) val=$&swing rise=1 td=12n
@@ -175,7 +175,7 @@ while which < 2
   let lastn = common - third/2
   alter @vinp[pwl] = [ 0 $&levelp 10n $&levelp 10.5n $&nextp 27n $&nextp 27.5n $&lastp ]
   alter @vinn[pwl] = [ 0 $&leveln 10n $&leveln 10.5n $&nextn 27n $&nextn 27.5n $&lastn ]
-  tran 20p 40n
+  tran 50p 40n
   meas tran preset_falling find v(outn) at=9.2n
   meas tran held_falling find v(outn) at=25.9n
   meas tran delay_falling trig v(clk) val=$&half rise=2 targ v(outn) val=$&swing rise=1 td=12n

@@ -71,7 +71,7 @@ while which < 3
     let leveln = common - middle/2
     alter vinp dc = $&levelp
     alter vinn dc = $&leveln
-    tran 50p 9.3n
+    tran 100p 9.3n
     let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
     * A firing within 1 mV of the trip point may still be balanced when the outputs are read. It then
     * counts by the sign it shows, which moves the trip point by less than the bracket. Further out it

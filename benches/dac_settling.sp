@@ -80,7 +80,7 @@ xcapturen capturen outn vlogic vss sg13g2_inv_1
 
 .control
 save v(topp) v(topn) v(ctlp9) v(ctln9)
-tran 20p 350n
+tran 100p 350n
 
 let missing = 0
 let diff = v(topp) - v(topn)
