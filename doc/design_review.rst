@@ -34,8 +34,9 @@ First review
        1 LSB, and model and transistors can part by up to 3 LSB after a few conversions.
      - Each DC input starts from reset and runs three conversions. Error and counts are judged on
        every conversion, model agreement on the first two.
-     - dc bench for error and counts. Model agreement is *not covered yet*, because the model is
-       not built.
+     - dc bench for error and counts, and for model agreement (model_diff_lsb, the model with
+       noise off on the same inputs, weights, table and nominal trip points, first two codes of
+       each input).
    * - O3
      - serious
      - A literal 1 mV input measures the offset. Half the mismatch samples then decide fast the
@@ -52,8 +53,8 @@ First review
      - serious
      - The extracted comparator has a systematic offset that a fixed 1 mV input can swamp.
      - Bisection in every delay run, schematic and extracted.
-     - comparator_delay on the schematic. The extracted run is *not covered yet*, because the
-       comparator is not drawn.
+     - comparator_delay in both configurations, on the extracted comparator
+       (signoff/comparator.toml, and signoff/adc.toml through the comparator's layout key).
    * - L3
      - serious
      - A bench at slow or fast using the committed typical table maps counts with the wrong sigma.
@@ -61,8 +62,9 @@ First review
      - Every bench that runs the sequencer builds its own table in its run folder, from the sigma
        it measures in the same run at the same corner. The committed table serves synthesis and
        Icarus only.
-     - dc and loop benches (noise run, table, then conversions). residue_table tests (sigma off by
-       two, reversed count, malformed record). The model part is *not covered yet*.
+     - dc, loop and model benches (noise run, table, then conversions). residue_table tests (sigma
+       off by two, reversed count, malformed record). The model's noise switch zeroes only its draws
+       (tests/test_model.py runs it noise-off with the table in use).
    * - B1
      - serious
      - From 0.54 to 0.81 V at slow the first-stage gain falls, so the latch offset moves the input
@@ -70,8 +72,11 @@ First review
        absorbs.
      - Offset shift held to sigma 0.5 mV, latch offset sigma about 3 mV, first-stage gain at least
        6 at the high end. The offset bench prints the shift.
-     - comparator_offset (offset_mv, shift_mv) with the row offset_shift of our own configuration.
-       The per-trial offset in the model is *not covered yet*.
+     - comparator_offset (offset_mv and the signed shifts) with our rows offset_shift_highest and
+       offset_shift_final. The model bench takes each mismatch seed's trip points at the start,
+       highest and final common modes and interpolates them at every comparison. The shift still
+       misses (see C10), and make model-figures shows its cost: seed 8, whose trip point rises by
+       1.68 mV, has 0.61 LSB of INL, and 0.12 LSB with its trip point held.
    * - B2
      - serious
      - Offset found by slow ramps takes 40 to 90 CPU minutes over 120 mismatch runs.
@@ -84,14 +89,17 @@ First review
      - DAC unit mismatch of 0.43 % per Cu is not shaped. A model with nominal weights would claim
        linearity it lacks.
      - The model runs 10 fixed unit-mismatch seeds with the kit's cmim sigma and prints the worst.
-     - *Not covered yet*: the model is not built. The cdac netlist already gives every unit its
-       own instance, so each draws its own mismatch.
+     - model bench: ten seeds, each array drawn from the kit's cap_cmim coefficient read from the
+       kit's model file, at every corner. The worst seed (seed 3) limits SFDR to 73.7 dB at tt in the CI run of b6baaf7 (stretch row,
+       missed). make model-figures: DAC-alone INL at most 0.20 LSB and DNL 0.27 LSB over the ten
+       seeds.
    * - B4
      - serious
      - Injection gain has little margin: 3.5 dB in the behavioural loop against the 3 dB row.
      - Comparator noise 1.2 to 2.0 mV and offset shift 0.5 mV kept as hard budgets.
-     - comparator_noise at every corner and offset_shift. The gain itself needs the model and is
-       *not covered yet*.
+     - model bench, row injection_gain at every corner: 2.47, 2.90 and 2.64 dB at tt, slow and fast in the CI run of b6baaf7. *Still missed*, on the comparator
+       noise under its floor and the worst seed's DAC mismatch (design notes); it stands in
+       signoff/pending.
 
 Second reading
 --------------
@@ -113,7 +121,9 @@ Second reading
      - The model must also run at every corner with the synthesised typical table, and the SNDR
        and gain rows take the worse result. If that misses, corner tables are synthesised and
        chosen by static pins.
-     - *Not covered yet*: the model is not built. The rule stands in the pending list.
+     - model bench: every seed runs with the corner's table and with the committed typical table,
+       and sndr_db and sndr_gain_db take the worse. At this comparator's sigma the two tables are
+       equal at every corner.
    * - 2
      - serious
      - The conversion from .noise to sigma was undefined. A held bias point read as output noise
@@ -139,14 +149,18 @@ Second reading
        decides, so the capture edge can be late by almost half a clock period.
      - comparator_delay prints hold_ns, the time from the capture edge until a next evaluation
        100 mV on the other side of the trip point turns the output, and the row capture_hold of our
-       configuration holds it to at least 0.5 ns (9.42 ns at slow).
-       Timing cmp_outp and cmp_outn in the flow is *not covered yet*, because the flow is not built.
+       configuration holds it to at least 0.5 ns. In the stock flow, cmp_outp and cmp_outn carry
+       input delays from the cmp_clk output, measured on the extracted comparator at slow and fast
+       (make comparator-delays), and the routed sequencer is timed with its clock tree
+       (sequencer_flow: 0.288 ns at slow and 0.122 ns at fast, the worse of setup and hold, and no router
+       violation).
    * - 5
      - serious
      - Comparator rows that bind after extraction can pass on the schematic.
      - A klayout.db script for the comparator core and a configuration of kind analog that
        repeats its rows on the extracted netlist.
-     - *Not covered yet*: nothing is drawn. The rows are listed as pending.
+     - layout/comparator.py and signoff/comparator.toml (kind analog): DRC, LVS and the extracted
+       decision time, SIGNOFF PASS. signoff/adc.toml simulates the extracted comparator.
 
 Review of the first cut
 -----------------------
@@ -240,13 +254,16 @@ Review of the first cut
        comparator_offset_corners, 40 samples, extracted. The offset is 7.0, 9.0 and 15.6 mV at slow,
        tt and fast, and the highest shift 0.72, 0.66 and 0.53 mV. The shifts and the offset at fast
        miss after three recorded attempts and stand in signoff/pending with their figures. The model
-       part is *not covered yet*, because the model is not built.
+       bench takes each seed's trip points into its SNDR rows.
    * - C11
      - serious
      - The table's end counts, half a count in, bias the estimate, and the best bound depends on
        sigma.
      - The model chooses the bound by an in-loop figure, pinned by a test.
-     - *Not covered yet*: the model is not built (listed as pending).
+     - model bench: both bounds' tables, the model run with each, the smaller rms error of the
+       estimate against the residue kept (figures bound_half_count_lsb and bound_mean_residue_lsb).
+       At this comparator's sigma both round to the same table at every corner. tests/test_model.py
+       holds known end entries (2 and 3 quarters at 0.455 mV, 5 at 2.0 mV).
    * - C12
      - serious
      - 0.1 fF between firstp and firstn is about 1 mV of offset, latch PMOS mismatch is divided
@@ -287,8 +304,7 @@ Review of the revised architecture
      - A biased current-source tail, and signed shifts per mismatch seed.
      - comparator_offset, signed shifts at every corner. The tail runs out of headroom at the start
        common mode at slow, and the pair at the highest common mode at fast, so the gain still moves
-       along the trajectory (see C10). The
-       model part is *not covered yet*.
+       along the trajectory (see C10). The model bench takes each seed's own trip points.
    * - R3
      - serious
      - An ABBA pair cannot be mirrored, so firstp and firstn differ by 0.4 to 0.6 fF.
@@ -301,10 +317,12 @@ Review of the revised architecture
      - serious
      - Least rms error of one count picks the worse end bound.
      - The bound is chosen by an in-loop figure and pinned by a test.
-     - *Not covered yet*: the model is not built.
+     - As C11.
    * - R5
      - minor
      - The timing row read as if the estimate took 17 firings.
      - The row says the 18th firing is counted at the last edge of cycle 29 and pushed at edge 0.
-     - dc with odd-code inputs (18 ones counted). The assertion that N = 6 delays by exactly six
-       conversions needs the sequencer bench and is *not covered yet*.
+     - dc with odd-code inputs (18 ones counted). sequencer_bench asserts that the injection of
+       each conversion is the estimate exactly N conversions earlier, for N = 1, 6, 0 and 12, and
+       fails a run in which tap N and tap N + 1 cannot be told apart. The planted fault
+       injection_tap_late (tap N + 1) is caught.

@@ -28,10 +28,12 @@ later into the DAC through a quarter-LSB capacitor section. The residue is then 
 
 ## Results
 
-Every figure below is from the CI run of commit 9ef99e0 on a clean clone (`bash .ci/run`, which ran
+Every figure below is from the CI run of commit b6baaf7 on a clean clone (`bash .ci/run`, which ran
 `signoff run signoff/adc.toml` and `signoff run signoff/comparator.toml`). The comparator is
 simulated extracted from its drawn core; the sampler, DAC and drivers are simulated from their
-schematics, with adc_core's estimated wire loads. The adc configuration ended in SIGNOFF OPEN and the
+schematics, with adc_core's estimated wire loads. Rows from the model bench come from the real-number
+model with those block runs as its parameters, and the sequencer rows from the RTL in Icarus and
+the routed layout of the stock flow. The adc configuration ended in SIGNOFF OPEN and the
 comparator's in SIGNOFF PASS. Rows that miss their limit are listed in signoff/pending with their
 figures.
 
@@ -39,6 +41,7 @@ figures.
 | --- | --- | --- | --- | --- |
 | DC error, four inputs, every conversion | at most 2 LSB | 0.125 LSB | tt, slow, fast | dc |
 | ones counts against the residue's side of the trip point | 0 | 0 | tt, slow, fast | dc |
+| model codes with noise off against the transistors | at most 1 LSB | 0 LSB | tt, slow, fast | dc (model) |
 | dc conversions in an odd code (own row) | at least 1 | 6 of 12 | tt, slow, fast | dc |
 | dc conversions injecting a non-zero code (own row) | at least 1 | 8 of 12 | tt, slow, fast | dc |
 | committed typical table against the typical run's (own row) | 0 entries differ | 0 | tt | dc |
@@ -62,8 +65,14 @@ figures.
 | the same at every corner (own row) | at most 0.5 LSB | 0.0073 LSB (fast) | tt, slow, fast | dac_settling |
 | kit rules LU.b and wide-metal spacing on the comparator's GDS (own rows) | 0 violations | 0 | drawn layout | kit_rules |
 | comparator core: DRC, LVS, decision time extracted | clean, match, at most 5 ns | clean, match, 4.0 ns (slow) | tt, slow, fast | comparator.toml |
-| model agreement, band-pass SNDR, injection gain | | not built | | model |
-| sequencer bench, reset, slack, routing | | not built | | sequencer |
+| band-pass SNDR, -1 dBFS, N = 6, worst of ten seeds | at least 62 dB | 69.04 dB (tt) | tt, slow, fast | model (model) |
+| injection gain on the same seed and table | at least 3 dB | **2.47 dB (tt), 2.90 (slow), 2.64 (fast), missed** | tt, slow, fast | model (model) |
+| SFDR in the band (stretch) | at least 78 dB | 73.7 dB (tt), missed | tt, slow, fast | model (model) |
+| sequencer against the model, N = 1, 6, 0 and 12 | 0 failures | 0 of 1968 checks | RTL | sequencer_bench |
+| unknown outputs after reset | 0 | 0 | RTL | sequencer_reset |
+| results or injections before the first full conversion (own row) | 0 | 0 | RTL | sequencer_reset |
+| sequencer slack at slow and fast, 5 % derate | at least 0 ns | 0.288 ns (slow), 0.122 ns (fast) | routed | sequencer_flow |
+| routed sequencer, router violations | 0 | 0 | routed | sequencer_flow |
 
 The full scale from the weight run is 1187.0 mV at tt, a gain error of -1.08 % against vref
 (1069.3 mV and -0.99 % at slow, 1304.3 mV and -1.19 % at fast). The loop bench's noise source is
@@ -73,8 +82,11 @@ The comparator's noise is below the specification's floor of 1.0 mV at every cor
 at fast and its shifts over the common-mode trajectory miss their own rows. With a gate resistor as
 the noise source, the noise floor and the 10 mV offset limit leave no size for the input pair, so
 the offset was put first. doc/design_notes.md gives the numbers, the attempts and the next
-candidate. The real-number model, the sequencer's own benches and flow, and the DAC's layout are not
-built yet, so the SNDR rows and the model agreement have no figure.
+candidate. The real-number model meets the band-pass SNDR row at every corner, but the injection
+gains only 2.5 to 2.9 dB on the worst of its ten seeds: the estimate stays coarse while the noise is
+under its floor, and the worst seed's DAC unit mismatch is not shaped. The model's longer records
+(SNDR against level, the N = 1 and N = 0 modes, linearity, power and figure of merit) are in
+doc/datasheet.md, recorded by `make model-figures`. The DAC array's layout is later work.
 
 ## Use
 

@@ -8,8 +8,9 @@ shaping has its zero at fs/6, the centre of the 79 kHz signal band.
 
 The comparator core is drawn (see Comparator layout below), and the other blocks are not yet. The
 Performance table comes from one CI run with the comparator extracted and the other blocks from
-their schematics, with junction areas and estimated wire loads. The real-number model, which
-carries SNDR and SFDR, is not built yet.
+their schematics, with junction areas and estimated wire loads. SNDR, SFDR and linearity come from
+the real-number model (model/adc_model.sv), whose parameters are taken from block runs at the same
+corner, and each such figure says so.
 
 ## Ports
 
@@ -41,10 +42,12 @@ up to the moment a next evaluation 100 mV on the other side of the trip point tu
 
 ## Performance
 
-Every figure is from the CI run of commit 9ef99e0 on a clean clone (`bash .ci/run`), at the corners
+Every figure is from the CI run of commit b6baaf7 on a clean clone (`bash .ci/run`), at the corners
 named (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C, with the kit's resistor and
 capacitor corners). The comparator is simulated extracted from its drawn core, and the sampler, DAC
-and drivers from their schematics. A blank cell was not run.
+and drivers from their schematics. Rows whose source is the model bench come from the real-number
+model with those block runs as its parameters, and the sequencer rows from the RTL in Icarus and the
+stock flow. A blank cell was not run.
 
 | Quantity | tt | slow | fast | Limit | Margin | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -52,6 +55,7 @@ and drivers from their schematics. A blank cell was not run.
 | gain error against vref | -1.08 % | -0.99 % | -1.19 % | | | dc, weight run |
 | DC error, four inputs, three conversions each | 0.125 LSB | 0.125 LSB | 0.125 LSB | at most 2 LSB | 1.875 LSB | dc |
 | count errors against the trip point | 0 | 0 | 0 | 0 | met | dc |
+| model codes against the transistors, first two conversions | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | 1 LSB | dc (model, noise off) |
 | comparator trip point at the firing common mode | -0.104 mV | -0.025 mV | -0.300 mV | | | dc |
 | residue against an ideal DAC, worst | 0.029 LSB | 0.095 LSB | 0.022 LSB | | | dc |
 | conversions in an odd code | 6 | 6 | 6 | at least 1 | 5 | dc |
@@ -72,6 +76,14 @@ and drivers from their schematics. A blank cell was not run.
 | offset shift, highest less start, sigma of 40 | 0.656 mV | 0.719 mV | 0.531 mV | at most 0.5 mV | **missed** | comparator_offset |
 | offset shift, final less start, sigma of 40 | 0.480 mV | 0.572 mV | 0.359 mV | at most 0.5 mV | **missed at slow** | comparator_offset |
 | DAC error 7 ns after a driver edge | 0.0065 LSB | 0.0055 LSB | 0.0073 LSB | at most 0.5 LSB | 0.493 LSB | dac_settling |
+| band-pass SNDR, -1 dBFS, N = 6, worst of ten seeds | 69.04 dB | 69.64 dB | 69.13 dB | at least 62 dB | 7.04 dB | model bench (model) |
+| injection gain on the same seed and table | 2.47 dB | 2.90 dB | 2.64 dB | at least 3 dB | **missed** | model bench (model) |
+| SFDR in the band, worst of ten seeds | 73.7 dB | 74.5 dB | 74.9 dB | stretch, at least 78 dB | **missed (stretch)** | model bench (model) |
+| sequencer against the model, N = 1, 6, 0 and 12 | 0 failures of 1968 checks | | | 0 | met | sequencer_bench (RTL in Icarus) |
+| unknown outputs after reset | 0 | | | 0 | met | sequencer_reset (RTL in Icarus) |
+| results or injections before the first full conversion (own row) | 0 | | | 0 | met | sequencer_reset |
+| sequencer slack, worse of setup and hold, 5 % derate | | 0.288 ns | 0.122 ns | at least 0 | 0.122 ns | sequencer_flow (routed, kit Liberty) |
+| routed sequencer, router violations | 0 | | | 0 | met | sequencer_flow |
 
 The noise is the .noise output spectrum of the first stage at its mid-integration point, at the
 firing common mode, referred to the input by the low-frequency gain and averaged through a boxcar of
@@ -84,8 +96,55 @@ cap_cmim only and the quarter units carry a larger perimeter share than Cu. The 
 bench reads on the top plates differs from an ideal DAC's by up to 0.095 LSB at slow, always with
 the sign opposite to the input's. Its cause is not known yet.
 
-The band-pass SNDR, the injection gain, SFDR and the model's agreement with the transistors need
-the real-number model, which is not built yet.
+The model bench runs its own weight run, comparator_noise deck, array capacitance and offset
+bisection over ten mismatch seeds at each corner, draws each seed's DAC unit mismatch from the kit's
+cap_cmim coefficient, and runs 8192 conversions of a -1 dBFS tone near fs/6 with the corner's
+table, with the chip's typical table, and without injection. The rows take the worst seed and the
+worse table. Seed 3 is the worst at every corner, and at these sigmas the corner's table equals
+the typical one. The injection gain misses because the comparator's noise, under its floor,
+leaves the estimate coarse, and because the worst seed's DAC mismatch is not shaped (design notes,
+Model). The sequencer's slack is taken from the routed layout of `flow/sequencer_flow.py`, timed at
+the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with cmp_outp and cmp_outn
+constrained from the cmp_clk output by the extracted comparator's delays (flow/comparator_delays.sdc).
+
+## Model figures
+
+These figures are from the real-number model at tt, recorded by `make model-figures` at commit
+44791cc in doc/model_figures.md, with its parameters from one model bench run at tt (comparator
+extracted, the other blocks schematic). Unless a row says otherwise they use seed 3, the model
+bench's worst seed, and 65536 conversions.
+
+| Figure | seed 3 | seed 1 |
+| --- | --- | --- |
+| SNDR, N = 6, 79 kHz band at fs/6, -1 dBFS | 69.30 dB | 71.30 dB |
+| SNDR, plain SAR (N = 0), same band | 66.79 dB | 67.66 dB |
+| SNDR, plain SAR (N = 0), whole Nyquist band | 56.62 dB | 56.74 dB |
+| SNDR, low-pass mode (N = 1), DC to 79 kHz, 19.9 kHz tone | 71.37 dB | 73.07 dB |
+| SFDR, N = 6, in the band | 74.86 dB | 93.99 dB |
+
+| Figure | Value |
+| --- | --- |
+| peak SNDR against level, N = 6 | 69.13 dB at -1 dBFS (8192-point sweep, seed 3) |
+| dynamic range, SNDR at -60 dBFS plus 60 dB | 73.1 dB with injection, 69.1 dB without |
+| injection gain from -60 to -10 dBFS | 2.94 to 4.03 dB |
+| INL and DNL, worst of ten seeds, noise off, N = 0 | 0.61 and 0.67 LSB (seed 8), no missing code |
+| INL and DNL of the DAC alone (trip point held) | 0.20 and 0.27 LSB |
+| power, supply plus reference, logic excluded | 32.9 uW (27.42 uA at 1.2 V, loop bench at tt) |
+| Schreier figure of merit, SNDR + 10 log10(BW / P), BW = 79 kHz | 162.9 dB |
+
+Linearity is set by the comparator's trip point moving along the common-mode trajectory, not by the
+DAC. Seed 8's trip point rises by 1.68 mV from the start to the highest common mode, and with it held
+at its start value the same seed's INL falls to 0.12 LSB.
+
+![Output spectrum at N = 6 with and without injection](plots/model_spectrum_n6.png)
+
+![SNDR against input level](plots/model_sndr_level.png)
+
+![Count of ones against the Gaussian model](plots/model_ones_histogram.png)
+
+The count histogram is the model's 18 firings over seed 3's record against the counts that a
+Gaussian comparator predicts from the residues that the same run logged (chi-square per degree of
+freedom 1.22). These three plots are written by tools/model_figures.py from that run.
 
 ## Comparator layout
 

@@ -500,9 +500,8 @@ repeat every six samples, so its odd harmonics alias back into the band around f
 spreading over the Nyquist band, and the unshaped DAC error weighs on the band-pass SNDR more than
 it would on a low-pass one.
 
-**Injection gain under 3 dB (open).** The model bench gives 2.55, 2.86 and 2.62 dB at tt, slow and
-fast on the worst seed (`signoff sim signoff/adc.toml model --corner C`, extracted comparator, the
-other blocks schematic). The injection removes only the part of the residue that the estimate knows.
+**Injection gain under 3 dB (open).** The model bench gives 2.47, 2.90 and 2.64 dB at tt, slow and
+fast on the worst seed (CI run of b6baaf7, extracted comparator, the other blocks schematic). The injection removes only the part of the residue that the estimate knows.
 With 0.87 mV of firing noise, 0.38 LSB, the counts saturate at 0 or 18 for residues more than about
 0.8 LSB from the threshold, and the estimate's in-loop error is 0.25 LSB rms against 0.29 LSB for the
 residue itself. The same seed with a larger sigma (and its own table) gives 3.36 dB at 1.2 mV and
@@ -519,7 +518,7 @@ neighbour's entry. The model bench builds both tables at the corner's sigma, run
 each, and keeps the one with the smaller rms error of the estimate against the residue that the
 firings see, every conversion included (residues beyond one LSB too). At the sigmas of this
 comparator the two bounds round to the same entries (3 quarters for 18 ones at every corner), so
-both give 0.249 LSB at tt, and the bench keeps half a count, which is also the committed table's
+both give 0.258 LSB at tt in the CI run of b6baaf7, and the bench keeps half a count, which is also the committed table's
 bound. The bounds part at larger sigma: at 2.0 mV the mean residue is 3.4 quarters and the
 neighbour's 5.4, and at 0.455 mV the mean residue gives 3 against 2.
 
