@@ -89,7 +89,8 @@ the highest common mode, 0.99 V, lifts the common source to about 0.4 to 0.5 V, 
 edge of saturation as the integrating nodes fall to the takeover level. Either way the first-stage
 gain changes along the trajectory and the second stage's referred offset moves. A remedy needs a
 second stage whose offset is much smaller, or a tail and takeover level that track the common mode.
-The model will carry the measured per-trial offsets into the SNDR rows and show what the shift costs.
+The model bench carries each seed's trip points into the SNDR rows, and the model's linearity run
+shows what the shift costs (Model figures, below).
 
 **Noise against offset on the drawn comparator.** Once drawn, the 0.49 um2 pair gave 12.2 mV of
 offset at tt over 40 samples (the specification's limit is 10 mV), 20.4 mV at fast, and only 0.74,
@@ -128,9 +129,14 @@ Hold devices of 0.7/0.5 um and latch PMOS of 4/0.5 um held the offset at fast to
 decision at slow took 5.7 ns. A wider xtop (1.6 um) speeds the decision and lets the latch take over
 before the first stage has gained, and at fast the offset reached 30 mV (16 seeds). The noise and
 the offset at fast stay in the pending list. A noise source that is not bounded by kT/C of the gate,
-such as a large-area, weakly inverted current source on each integrating node carrying a few
-percent of the pair's current, is the next candidate; its noise grows with its transconductance
-and its offset falls with its area, so the two can be set apart.
+such as a large-area, weakly inverted current source on each integrating node, is the next
+candidate; its noise grows with its transconductance and its offset falls with its area, so the
+two can be set apart. A hand estimate shows its cost. Its shot noise matches the pair's own only
+when it carries about the pair's current, and the 0.83 mV that the 1.2 mV aim still lacks at tt
+needs roughly three times that, about 8 uA on each node. The discharge then runs faster, which
+lowers the first-stage gain and raises the second stage's offset at the input, and at 2 % current
+mismatch (20 um2 in weak inversion) the sources alone would add about 4 mV of offset. Devices of
+about 200 um2 each would bring that near 1 mV, which is several times the present core.
 
 ## Sampler
 
@@ -641,3 +647,15 @@ and -81.9 dBFS), and they are the same with and without injection, because the s
 residue only. As the harmonics grow with level they take a larger share of the in-band error, so
 the gain falls. At tt the injection_gain row therefore misses mostly on this seed's DAC mismatch
 rather than on the estimator, whose gain averages 3.6 dB from -60 to -10 dBFS.
+
+## CI time
+
+The CI run of b6baaf7 took 31 minutes on this machine's 8 cores, with signoff/adc.toml at 1842 s
+(1592 s for the benches, 249 s for the four faults). The benches keep every core busy, so the loop
+bench, the longest single run (973 s of ngspice CPU), took 1590 s of wall time. We then cut the
+largest time step where the figures allow it: the trip-point firings to 100 ps, the delay runs to
+50 ps and the DAC settling run to 100 ps. On one core at slow this took the delay deck from 27 to
+19 s, the offset deck from 15.5 to 12.5 s and dac_settling from 121 to 33 s, and moved the
+decision time by 6 ps, the trip points by under 0.01 mV (the bisection's resolution) and the settling
+error by under 0.001 LSB.
+
