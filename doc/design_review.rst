@@ -90,14 +90,14 @@ First review
        linearity it lacks.
      - The model runs 10 fixed unit-mismatch seeds with the kit's cmim sigma and prints the worst.
      - model bench: ten seeds, each array drawn from the kit's cap_cmim coefficient read from the
-       kit's model file, at every corner. The worst seed (seed 3) limits SFDR to 73.7 dB at tt in the CI run of b6baaf7 (stretch row,
+       kit's model file, at every corner. The worst seed (seed 3) limits SFDR to 73.7 dB at tt in the CI run of b8a031d (stretch row,
        missed). make model-figures: DAC-alone INL at most 0.20 LSB and DNL 0.27 LSB over the ten
        seeds.
    * - B4
      - serious
      - Injection gain has little margin: 3.5 dB in the behavioural loop against the 3 dB row.
      - Comparator noise 1.2 to 2.0 mV and offset shift 0.5 mV kept as hard budgets.
-     - model bench, row injection_gain at every corner: 2.47, 2.90 and 2.64 dB at tt, slow and fast in the CI run of b6baaf7. *Still missed*, on the comparator
+     - model bench, row injection_gain at every corner: 2.60, 2.72 and 2.55 dB at tt, slow and fast in the CI run of b8a031d. *Still missed*, on the comparator
        noise under its floor and the worst seed's DAC mismatch (design notes); it stands in
        signoff/pending.
 
@@ -251,8 +251,8 @@ Review of the first cut
      - Two signed shifts (highest less start, final less start), the sigma of each, at every
        corner. The offset is also judged at slow and fast over the same 40 seeds.
      - comparator_offset: our rows offset_shift_highest, offset_shift_final and
-       comparator_offset_corners, 40 samples, extracted. The offset is 7.0, 9.0 and 15.6 mV at slow,
-       tt and fast, and the highest shift 0.72, 0.66 and 0.53 mV. The shifts and the offset at fast
+       comparator_offset_corners, 40 samples, extracted. The offset is 7.0, 9.0 and 15.7 mV at slow,
+       tt and fast, and the highest shift 0.71, 0.66 and 0.55 mV (CI run of b8a031d). The shifts and the offset at fast
        miss after three recorded attempts and stand in signoff/pending with their figures. The model
        bench takes each seed's trip points into its SNDR rows.
    * - C11

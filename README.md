@@ -28,7 +28,7 @@ later into the DAC through a quarter-LSB capacitor section. The residue is then 
 
 ## Results
 
-Every figure below is from the CI run of commit b6baaf7 on a clean clone (`bash .ci/run`, which ran
+Every figure below is from the CI run of commit b8a031d on a clean clone (`bash .ci/run`, which ran
 `signoff run signoff/adc.toml` and `signoff run signoff/comparator.toml`). The comparator is
 simulated extracted from its drawn core; the sampler, DAC and drivers are simulated from their
 schematics, with adc_core's estimated wire loads. Rows from the model bench come from the real-number
@@ -53,20 +53,20 @@ figures.
 | start-up of the bootstrap | at most 2 samples | 0 | tt, slow, fast | startup |
 | largest voltage across two terminals of a sampler device (own row) | at most 1.65 V | 1.461 V (fast) | tt, slow, fast | sampler_stress |
 | sampler track time constant (own row) | at most 3 ns | 2.39 ns (slow) | tt, slow, fast | sampler_stress |
-| decision time at 1 mV past the trip point | at most 5 ns | 3.98 ns (slow) | tt, slow, fast | comparator_delay |
-| decision time, 40 mismatch samples | at most 5 ns | 4.14 ns | slow | comparator_delay |
+| decision time at 1 mV past the trip point | at most 5 ns | 3.97 ns (slow) | tt, slow, fast | comparator_delay |
+| decision time, 40 mismatch samples | at most 5 ns | 4.13 ns | slow | comparator_delay |
 | decision held after the capture edge (own row) | at least 0.5 ns | 9.66 ns (fast) | tt, slow, fast | comparator_delay |
 | comparator noise | 1.0 to 3.0 mV rms | **0.77 mV (slow), 0.87 (tt), 0.96 (fast), missed** | tt, slow, fast | comparator_noise |
 | comparator offset | sigma at most 10 mV | 8.96 mV | tt, 40 samples | comparator_offset |
-| comparator offset at slow and fast (own row) | sigma at most 10 mV | 6.98 mV (slow), **15.6 mV (fast), missed** | 40 samples each | comparator_offset |
-| offset shift, highest less start (own row) | sigma at most 0.5 mV | **0.66 (tt), 0.72 (slow), 0.53 mV (fast), missed** | 40 samples each | comparator_offset |
+| comparator offset at slow and fast (own row) | sigma at most 10 mV | 6.98 mV (slow), **15.7 mV (fast), missed** | 40 samples each | comparator_offset |
+| offset shift, highest less start (own row) | sigma at most 0.5 mV | **0.66 (tt), 0.71 (slow), 0.55 mV (fast), missed** | 40 samples each | comparator_offset |
 | offset shift, final less start (own row) | sigma at most 0.5 mV | 0.48 (tt), **0.57 (slow), missed**, 0.36 mV (fast) | 40 samples each | comparator_offset |
 | settled DAC error, full scale and bit 9 | at most 0.5 LSB | 0.0055 LSB | slow | dac_settling |
-| the same at every corner (own row) | at most 0.5 LSB | 0.0073 LSB (fast) | tt, slow, fast | dac_settling |
+| the same at every corner (own row) | at most 0.5 LSB | 0.0076 LSB (fast) | tt, slow, fast | dac_settling |
 | kit rules LU.b and wide-metal spacing on the comparator's GDS (own rows) | 0 violations | 0 | drawn layout | kit_rules |
 | comparator core: DRC, LVS, decision time extracted | clean, match, at most 5 ns | clean, match, 4.0 ns (slow) | tt, slow, fast | comparator.toml |
-| band-pass SNDR, -1 dBFS, N = 6, worst of ten seeds | at least 62 dB | 69.04 dB (tt) | tt, slow, fast | model (model) |
-| injection gain on the same seed and table | at least 3 dB | **2.47 dB (tt), 2.90 (slow), 2.64 (fast), missed** | tt, slow, fast | model (model) |
+| band-pass SNDR, -1 dBFS, N = 6, worst of ten seeds | at least 62 dB | 69.11 dB (tt) | tt, slow, fast | model (model) |
+| injection gain on the same seed and table | at least 3 dB | **2.60 dB (tt), 2.72 (slow), 2.55 (fast), missed** | tt, slow, fast | model (model) |
 | SFDR in the band (stretch) | at least 78 dB | 73.7 dB (tt), missed | tt, slow, fast | model (model) |
 | sequencer against the model, N = 1, 6, 0 and 12 | 0 failures | 0 of 1968 checks | RTL | sequencer_bench |
 | unknown outputs after reset | 0 | 0 | RTL | sequencer_reset |
@@ -83,7 +83,7 @@ at fast and its shifts over the common-mode trajectory miss their own rows. With
 the noise source, the noise floor and the 10 mV offset limit leave no size for the input pair, so
 the offset was put first. doc/design_notes.md gives the numbers, the attempts and the next
 candidate. The real-number model meets the band-pass SNDR row at every corner, but the injection
-gains only 2.5 to 2.9 dB on the worst of its ten seeds: the estimate stays coarse while the noise is
+gains only 2.6 to 2.7 dB on the worst of its ten seeds: the estimate stays coarse while the noise is
 under its floor, and the worst seed's DAC unit mismatch is not shaped. The model's longer records
 (SNDR against level, the N = 1 and N = 0 modes, linearity, power and figure of merit) are in
 doc/datasheet.md, recorded by `make model-figures`. The DAC array's layout is later work.

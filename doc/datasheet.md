@@ -42,7 +42,7 @@ up to the moment a next evaluation 100 mV on the other side of the trip point tu
 
 ## Performance
 
-Every figure is from the CI run of commit b6baaf7 on a clean clone (`bash .ci/run`), at the corners
+Every figure is from the CI run of commit b8a031d on a clean clone (`bash .ci/run`), at the corners
 named (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C, with the kit's resistor and
 capacitor corners). The comparator is simulated extracted from its drawn core, and the sampler, DAC
 and drivers from their schematics. Rows whose source is the model bench come from the real-number
@@ -68,17 +68,17 @@ stock flow. A blank cell was not run.
 | bootstrap start-up | 0 samples | 0 samples | 0 samples | at most 2 | 2 | startup |
 | largest sampler terminal voltage | 1.349 V | 1.251 V | 1.461 V | at most 1.65 V | 0.189 V | sampler_stress |
 | sampler track time constant | 1.71 ns | 2.39 ns | 1.45 ns | at most 3 ns | 0.61 ns | sampler_stress |
-| comparator decision time, 1 mV past trip | 2.73 ns | 3.98 ns | 2.07 ns | at most 5 ns | 1.02 ns | comparator_delay |
-| decision time, worst of 40 mismatch samples | | 4.14 ns | | at most 5 ns | 0.86 ns | comparator_delay |
-| decision held after the capture edge | 10.03 ns | 10.66 ns | 9.66 ns | at least 0.5 ns | 9.16 ns | comparator_delay |
+| comparator decision time, 1 mV past trip | 2.72 ns | 3.97 ns | 2.05 ns | at most 5 ns | 1.03 ns | comparator_delay |
+| decision time, worst of 40 mismatch samples | | 4.13 ns | | at most 5 ns | 0.87 ns | comparator_delay |
+| decision held after the capture edge | 10.03 ns | 10.67 ns | 9.66 ns | at least 0.5 ns | 9.16 ns | comparator_delay |
 | comparator noise, input-referred | 0.874 mV | 0.767 mV | 0.965 mV | 1.0 to 3.0 mV | **missed by 0.233 mV** | comparator_noise |
-| comparator offset, sigma of 40 samples | 8.96 mV | 6.98 mV | 15.64 mV | at most 10 mV | 1.04 mV at tt, **missed at fast** | comparator_offset |
-| offset shift, highest less start, sigma of 40 | 0.656 mV | 0.719 mV | 0.531 mV | at most 0.5 mV | **missed** | comparator_offset |
-| offset shift, final less start, sigma of 40 | 0.480 mV | 0.572 mV | 0.359 mV | at most 0.5 mV | **missed at slow** | comparator_offset |
-| DAC error 7 ns after a driver edge | 0.0065 LSB | 0.0055 LSB | 0.0073 LSB | at most 0.5 LSB | 0.493 LSB | dac_settling |
-| band-pass SNDR, -1 dBFS, N = 6, worst of ten seeds | 69.04 dB | 69.64 dB | 69.13 dB | at least 62 dB | 7.04 dB | model bench (model) |
-| injection gain on the same seed and table | 2.47 dB | 2.90 dB | 2.64 dB | at least 3 dB | **missed** | model bench (model) |
-| SFDR in the band, worst of ten seeds | 73.7 dB | 74.5 dB | 74.9 dB | stretch, at least 78 dB | **missed (stretch)** | model bench (model) |
+| comparator offset, sigma of 40 samples | 8.96 mV | 6.98 mV | 15.70 mV | at most 10 mV | 1.04 mV at tt, **missed at fast** | comparator_offset |
+| offset shift, highest less start, sigma of 40 | 0.656 mV | 0.712 mV | 0.552 mV | at most 0.5 mV | **missed** | comparator_offset |
+| offset shift, final less start, sigma of 40 | 0.477 mV | 0.567 mV | 0.364 mV | at most 0.5 mV | **missed at slow** | comparator_offset |
+| DAC error 7 ns after a driver edge | 0.0060 LSB | 0.0054 LSB | 0.0076 LSB | at most 0.5 LSB | 0.492 LSB | dac_settling |
+| band-pass SNDR, -1 dBFS, N = 6, worst of ten seeds | 69.11 dB | 69.53 dB | 69.15 dB | at least 62 dB | 7.11 dB | model bench (model) |
+| injection gain on the same seed and table | 2.60 dB | 2.72 dB | 2.55 dB | at least 3 dB | **missed** | model bench (model) |
+| SFDR in the band, worst of ten seeds | 73.7 dB | 74.4 dB | 74.8 dB | stretch, at least 78 dB | **missed (stretch)** | model bench (model) |
 | sequencer against the model, N = 1, 6, 0 and 12 | 0 failures of 1968 checks | | | 0 | met | sequencer_bench (RTL in Icarus) |
 | unknown outputs after reset | 0 | | | 0 | met | sequencer_reset (RTL in Icarus) |
 | results or injections before the first full conversion (own row) | 0 | | | 0 | met | sequencer_reset |
@@ -169,8 +169,8 @@ The extraction (`make layout-check`) gives the wiring below, summed over every c
 | common | 3.9 fF | |
 | latchp, latchn | 10.7 fF | 9.9 aF (limit 20 aF) |
 
-signoff/comparator.toml judges the decision time on the extraction at its corners: 2.73, 3.97 and
-2.07 ns at tt, slow and fast (limit 5 ns), SIGNOFF PASS in the same CI run.
+signoff/comparator.toml judges the decision time on the extraction at its corners: 2.72, 3.97 and
+2.05 ns at tt, slow and fast (limit 5 ns), SIGNOFF PASS in the same CI run.
 
 ![Comparator layout](plots/comparator_layout.png)
 

@@ -506,8 +506,8 @@ repeat every six samples, so its odd harmonics alias back into the band around f
 spreading over the Nyquist band, and the unshaped DAC error weighs on the band-pass SNDR more than
 it would on a low-pass one.
 
-**Injection gain under 3 dB (open).** The model bench gives 2.47, 2.90 and 2.64 dB at tt, slow and
-fast on the worst seed (CI run of b6baaf7, extracted comparator, the other blocks schematic). The injection removes only the part of the residue that the estimate knows.
+**Injection gain under 3 dB (open).** The model bench gives 2.60, 2.72 and 2.55 dB at tt, slow and
+fast on the worst seed (CI run of b8a031d, extracted comparator, the other blocks schematic). The injection removes only the part of the residue that the estimate knows.
 With 0.87 mV of firing noise, 0.38 LSB, the counts saturate at 0 or 18 for residues more than about
 0.8 LSB from the threshold, and the estimate's in-loop error is 0.25 LSB rms against 0.29 LSB for the
 residue itself. The same seed with a larger sigma (and its own table) gives 3.36 dB at 1.2 mV and
@@ -524,7 +524,7 @@ neighbour's entry. The model bench builds both tables at the corner's sigma, run
 each, and keeps the one with the smaller rms error of the estimate against the residue that the
 firings see, every conversion included (residues beyond one LSB too). At the sigmas of this
 comparator the two bounds round to the same entries (3 quarters for 18 ones at every corner), so
-both give 0.258 LSB at tt in the CI run of b6baaf7, and the bench keeps half a count, which is also the committed table's
+both give 0.258 LSB at tt in the CI run of b8a031d, and the bench keeps half a count, which is also the committed table's
 bound. The bounds part at larger sigma: at 2.0 mV the mean residue is 3.4 quarters and the
 neighbour's 5.4, and at 0.455 mV the mean residue gives 3 against 2.
 
@@ -657,5 +657,7 @@ largest time step where the figures allow it: the trip-point firings to 100 ps, 
 50 ps and the DAC settling run to 100 ps. On one core at slow this took the delay deck from 27 to
 19 s, the offset deck from 15.5 to 12.5 s and dac_settling from 121 to 33 s, and moved the
 decision time by 6 ps, the trip points by under 0.01 mV (the bisection's resolution) and the settling
-error by under 0.001 LSB.
+error by under 0.001 LSB. The CI run of b8a031d, with these steps, took 31 minutes as well
+(signoff/adc.toml 1713 s: 1508 s for the benches, 204 s for the faults). The loop bench, 1507 s of
+wall time, still sets the length, because the other benches keep every core busy.
 
