@@ -52,14 +52,15 @@ class Run:
     def path(self, name):
         return os.path.join(self.folder, name)
 
-    def deck(self, name, body, core="circuits/adc_core.sp", folder=None):
-        """Write a deck with the corner's header, the cells and adc_core, and return its path."""
+    def deck(self, name, body, core="circuits/adc_core.sp", folder=None, header=None):
+        """Write a deck with the corner's header (or another), the cells and adc_core, and return its path."""
         folder = folder or self.folder
+        header = header or self.header
         os.makedirs(folder, exist_ok=True)
         path = os.path.join(folder, f"{name}.sp")
         core = core if os.path.isabs(core) else os.path.join(ROOT, core)
         with open(path, "w") as deck:
-            deck.write(f"* {name} at {self.corner}\n.include \"{self.header}\"\n.include \"{self.standard_cells}\"\n"
+            deck.write(f"* {name} at {self.corner}\n.include \"{header}\"\n.include \"{self.standard_cells}\"\n"
                        f".include \"{self.netlist}\"\n.include \"{core}\"\n{body}\n.end\n")
         return path
 
@@ -178,14 +179,18 @@ def weight_run(run):
 
 # residue table from the comparator's noise at this corner
 
+def bench_deck_body(name):
+    """One of the project's block decks without its title line and .end, to run inside a command bench."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as source:
+        lines = source.read().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
 def noise_sigma_mv(run):
     """Comparator sigma from the comparator_noise deck, run here at the same corner."""
     import noise_sigma
 
-    with open(os.path.join(ROOT, "benches", "comparator_noise.sp")) as source:
-        lines = source.read().splitlines()
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    text = run.ngspice(run.deck("comparator_noise", body))
+    text = run.ngspice(run.deck("comparator_noise", bench_deck_body("comparator_noise")))
     try:
         return noise_sigma.sigma_from_run(text, run.path(noise_sigma.SPECTRUM_FILE))
     except noise_sigma.NoiseRecordError as error:
@@ -227,7 +232,6 @@ def prepare(run):
 # comparator trip point
 
 TRIP_FIRINGS = 15
-_TRIP = re.compile(r"^trip_mv = (\S+)$", re.M)
 
 
 def trip_point_body(run, common_v):
@@ -264,13 +268,7 @@ def trip_point_body(run, common_v):
 
 def read_trip_mv(text):
     """The trip point printed by the trip deck, in mV; anything but one number fails."""
-    found = _TRIP.findall(text)
-    if len(found) != 1:
-        raise MeasureError(f"trip run printed {len(found)} trip points, expected one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"trip point is not a number: {found[0]!r}") from None
+    value = measure.read_figures(text, ["trip_mv"])["trip_mv"]
     if not abs(value) < 100:
         raise MeasureError(f"trip point {value} mV lies outside the 100 mV bracket")
     return value

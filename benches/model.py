@@ -95,13 +95,7 @@ def trip_points(run, seed):
     header_path = os.path.join(folder, "header.spice")
     with open(header_path, "w") as output:
         output.write(header)
-    with open(os.path.join(converter.ROOT, "benches", "comparator_offset.sp")) as source:
-        lines = source.read().splitlines()
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    deck = os.path.join(folder, "offset.sp")
-    with open(deck, "w") as output:
-        output.write(f"* comparator offset, seed {seed}, at {run.corner}\n.include \"{header_path}\"\n"
-                     f".include \"{run.standard_cells}\"\n.include \"{run.netlist}\"\n{body}\n.end\n")
+    deck = run.deck("offset", converter.bench_deck_body("comparator_offset"), folder=folder, header=header_path)
     text = run.ngspice(deck, minutes=10)
     values = measure.read_figures(text, ["offset_mv", "shift_highest_mv", "shift_final_mv"])
     start = values["offset_mv"] * 1e-3
@@ -152,8 +146,8 @@ def figures(run):
     cmim_sigma = unit_mismatch_sigma(os.environ["PDK_ROOT"])
     with open(os.path.join(converter.ROOT, "rtl", "residue_table.svh")) as header:
         typical_table = measure.committed_table(header.read())
-    nominal = model_runner.Parameters(steps["p"], steps["n"], converter.common_modes(run.vref), trips[0], sigma_mv * 1e-3, sigma_ktc, lsb_v,
-                                      typical_table, N_DELAY, seed=1)
+    nominal = model_runner.Parameters(steps["p"], steps["n"], converter.common_modes(run.vref), trips[0],
+                                      sigma_mv * 1e-3, sigma_ktc, lsb_v, typical_table, N_DELAY, seed=1)
     vvp = model_runner.compile_model(run.folder)
     full_scale = (full_scale_p + full_scale_n) / 2
     record = model_runner.sine(10 ** (AMPLITUDE_DBFS / 20) * full_scale, CYCLES, SAMPLES)
@@ -196,6 +190,7 @@ def figures(run):
     worst_seed, worst_table = min(((seed, name) for seed in results for name in tables),
                                   key=lambda pair: results[pair[0]][pair[1]][0])
     worst = results[worst_seed]
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {
         "sndr_db": worst[worst_table][0],
         "sndr_gain_db": worst[worst_table][0] - worst["off"][0],
@@ -212,8 +207,7 @@ def figures(run):
         "lsb_mv": lsb_v * 1e3,
         "trip_spread_mv": float(np.std([trip[0] for trip in trips]) * 1e3),
         # every child, ngspice and Icarus alike
-        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-                 + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime,
+        "cpu_s": children.ru_utime + children.ru_stime,
     }
 
 
