@@ -3,10 +3,12 @@
 
 import argparse
 import csv
-import math
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import measure  # noqa: E402
 
 CORNERS = ("slow", "fast")
 
@@ -15,9 +17,6 @@ CORNERS = ("slow", "fast")
 # response is lowered by 20 %, since it is measured at 100 mV and a full-scale trial decides faster.
 MAX_MARGIN = 0.10
 MIN_MARGIN = 0.20
-
-_FIGURE = re.compile(r"^(decision_ns|response_ns) = (\S+)\s*$", re.M)
-
 
 class DelayError(ValueError):
     pass
@@ -35,21 +34,13 @@ def corner_figures(runs, corner):
         raise DelayError(f"the {corner} run did not simulate the extracted comparator")
 
     with open(os.path.join(folder, "comparator_delay", corner, "run.log")) as log:
-        found = _FIGURE.findall(log.read())
-    figures = {}
-    for name, text in found:
-        if name in figures:
-            raise DelayError(f"{name} printed twice in the {corner} run")
         try:
-            value = float(text)
-        except ValueError:
-            raise DelayError(f"{name} = {text} in the {corner} run is not a number") from None
-        if not (math.isfinite(value) and 0 < value < 50):
-            raise DelayError(f"{name} = {text} in the {corner} run is out of range")
-        figures[name] = value
-    missing = {"decision_ns", "response_ns"} - set(figures)
-    if missing:
-        raise DelayError(f"the {corner} run printed no {', '.join(sorted(missing))}")
+            figures = measure.read_figures(log.read(), ["decision_ns", "response_ns"])
+        except measure.MeasureError as error:
+            raise DelayError(f"the {corner} run: {error}") from None
+    for name, value in figures.items():
+        if not 0 < value < 50:
+            raise DelayError(f"{name} = {value} in the {corner} run is out of range")
     return figures
 
 

@@ -73,7 +73,8 @@ def build_table(sigma_mv, lsb_mv, bound="half_count"):
     A count k of n firings is the maximum-likelihood estimate r = sigma * Phi^-1(k / n). The end
     counts have no finite estimate. With the half_count bound they are taken half a count inside
     (k = 0.5 and n - 0.5); with mean_residue they are the mean of the residues within one LSB that
-    give them, but never inside the next count's estimate. The model bench picks the bound with the smaller in-loop estimate error."""
+    give them, but never inside the next count's estimate. The model bench picks the bound with the
+    smaller in-loop estimate error."""
     if not (sigma_mv > 0 and lsb_mv > 0 and math.isfinite(sigma_mv) and math.isfinite(lsb_mv)):
         raise ValueError(f"sigma {sigma_mv} mV and LSB {lsb_mv} mV must be positive")
     if bound not in BOUNDS:
