@@ -1,5 +1,6 @@
 """Parameter files, inputs and runs of the real-number model (model/adc_model.sv) in Icarus."""
 
+import math
 import os
 import re
 import subprocess
@@ -46,6 +47,51 @@ class Parameters:
                 raise AttributeError(name)
             setattr(copy, name, value)
         return copy
+
+
+_PARAMETER_COUNTS = {"step_p": GROUPS, "step_n": GROUPS, "common": 3, "trip": 3,
+                     "sigma": 1, "sigma_ktc": 1, "lsb": 1, "table": TABLE_ENTRIES, "n_delay": 1,
+                     "noise": 1, "seed": 1}
+_INTEGERS = ("table", "n_delay", "noise", "seed")
+
+
+def read_parameters(path):
+    """A model parameter file as text() writes it: one name a line with all its values, or a
+    comment line. A name missing, repeated or unknown, a wrong count or an unreadable value fails."""
+    try:
+        with open(path) as source:
+            text = source.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read parameter file {path}: {error.strerror}") from None
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        name, items = words[0], words[1:]
+        if name not in _PARAMETER_COUNTS:
+            raise MeasureError(f"{path}: unknown parameter {name}")
+        if name in values:
+            raise MeasureError(f"{path}: {name} given twice")
+        if len(items) != _PARAMETER_COUNTS[name]:
+            raise MeasureError(f"{path}: {name} has {len(items)} values, expected {_PARAMETER_COUNTS[name]}")
+        try:
+            numbers = [float(item) for item in items]
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable value of {name}") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise MeasureError(f"{path}: {name} is not finite")
+        if name in _INTEGERS and any(number != int(number) for number in numbers):
+            raise MeasureError(f"{path}: {name} must be whole numbers")
+        values[name] = numbers
+    missing = [name for name in _PARAMETER_COUNTS if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if not values["lsb"][0] > 0 or values["sigma"][0] < 0 or values["sigma_ktc"][0] < 0:
+        raise MeasureError(f"{path}: lsb, sigma or sigma_ktc out of range")
+    return Parameters(values["step_p"], values["step_n"], values["common"], values["trip"], values["sigma"][0],
+                      values["sigma_ktc"][0], values["lsb"][0], [int(entry) for entry in values["table"]],
+                      int(values["n_delay"][0]), noise=bool(values["noise"][0]), seed=int(values["seed"][0]))
 
 
 def compile_model(folder):

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import model_figures  # noqa: E402
+import model_runner  # noqa: E402
 import spectrum  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -223,7 +224,7 @@ class Picks(unittest.TestCase):
 class Inputs(unittest.TestCase):
 
     def test_parameter_file(self):
-        parameters = model_figures.read_parameters(case("good.params"))
+        parameters = model_runner.read_parameters(case("good.params"))
         self.assertEqual((parameters.n_delay, parameters.seed, parameters.noise), (6, 4, True))
         self.assertEqual(parameters.trip, (0.008, 0.0081, 0.0079))
         self.assertEqual(parameters.table[0], -3)
@@ -234,12 +235,12 @@ class Inputs(unittest.TestCase):
         for name in ("nothing.params", "repeated.params", "unknown.params", "short.params", "fractional.params",
                      "zero_lsb.params", "nan_sigma.params", "no_seed.params"):
             with self.subTest(name), self.assertRaises(MeasureError):
-                model_figures.read_parameters(case(name))
+                model_runner.read_parameters(case(name))
 
     def test_one_converter_in_two_files(self):
-        good = model_figures.read_parameters(case("good.params"))
-        self.assertTrue(model_figures.same_converter(good, model_figures.read_parameters(case("good_off.params"))))
-        self.assertFalse(model_figures.same_converter(good, model_figures.read_parameters(case("other_trip.params"))))
+        good = model_runner.read_parameters(case("good.params"))
+        self.assertTrue(model_figures.same_converter(good, model_runner.read_parameters(case("good_off.params"))))
+        self.assertFalse(model_figures.same_converter(good, model_runner.read_parameters(case("other_trip.params"))))
 
     def test_seed_table(self):
         seeds = model_figures.read_seed_table(case("seeds.txt"))

@@ -48,52 +48,6 @@ BENCH_FIGURES = ("sndr_db", "sndr_gain_db", "sfdr_db", "worst_seed", "sigma_mv",
 
 # parameter files and the bench's run folder
 
-_PARAMETER_COUNTS = {"step_p": model_runner.GROUPS, "step_n": model_runner.GROUPS, "common": 3, "trip": 3,
-                     "sigma": 1, "sigma_ktc": 1, "lsb": 1, "table": model_runner.TABLE_ENTRIES, "n_delay": 1,
-                     "noise": 1, "seed": 1}
-_INTEGERS = ("table", "n_delay", "noise", "seed")
-
-
-def read_parameters(path):
-    """A model parameter file as written by model_runner: one name a line with all its values, or a
-    comment line. A name missing, repeated or unknown, a wrong count or an unreadable value fails."""
-    try:
-        with open(path) as source:
-            text = source.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read parameter file {path}: {error.strerror}") from None
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        name, items = words[0], words[1:]
-        if name not in _PARAMETER_COUNTS:
-            raise MeasureError(f"{path}: unknown parameter {name}")
-        if name in values:
-            raise MeasureError(f"{path}: {name} given twice")
-        if len(items) != _PARAMETER_COUNTS[name]:
-            raise MeasureError(f"{path}: {name} has {len(items)} values, expected {_PARAMETER_COUNTS[name]}")
-        try:
-            numbers = [float(item) for item in items]
-        except ValueError:
-            raise MeasureError(f"{path}: unreadable value of {name}") from None
-        if not all(math.isfinite(number) for number in numbers):
-            raise MeasureError(f"{path}: {name} is not finite")
-        if name in _INTEGERS and any(number != int(number) for number in numbers):
-            raise MeasureError(f"{path}: {name} must be whole numbers")
-        values[name] = numbers
-    missing = [name for name in _PARAMETER_COUNTS if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-    if not values["lsb"][0] > 0 or values["sigma"][0] < 0 or values["sigma_ktc"][0] < 0:
-        raise MeasureError(f"{path}: lsb, sigma or sigma_ktc out of range")
-    return model_runner.Parameters(values["step_p"], values["step_n"], values["common"], values["trip"],
-                                   values["sigma"][0], values["sigma_ktc"][0], values["lsb"][0],
-                                   [int(entry) for entry in values["table"]], int(values["n_delay"][0]),
-                                   noise=bool(values["noise"][0]), seed=int(values["seed"][0]))
-
-
 def bench_folder(out):
     """The model bench's run folder at tt under a signoff --out folder."""
     folder = os.path.join(out, "spec", "model", "tt")
@@ -173,7 +127,7 @@ def same_converter(first, second):
 
 
 def seed_parameters(folder, seed, name):
-    parameters = read_parameters(os.path.join(folder, "model", f"seed{seed}_{name}.params"))
+    parameters = model_runner.read_parameters(os.path.join(folder, "model", f"seed{seed}_{name}.params"))
     if parameters.seed != seed:
         raise MeasureError(f"seed{seed}_{name}.params holds seed {parameters.seed}")
     return parameters
