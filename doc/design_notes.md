@@ -537,6 +537,15 @@ compares the first two codes of each input. At tt the codes are equal (model_dif
 against the comparator's trip point, and a seed's trip point of -19 mV is about 8 LSB. The model now
 logs the residue less the trip point at the final common mode.
 
+**Parameter file in Icarus.** The model's first loader chose each parameter with a `case` on the
+name it had read, and vvp stopped with an operand width error on the string compare. A task that
+took an unpacked real array as a port did not compile either. The loader now compares the name in
+an if-chain and reads each value through a small function that fails on an unreadable number.
+
+**The kit's cmim coefficient read twice.** The model bench first searched the whole capacitor
+mismatch file for the area coefficient and found two, because cap_rfcmim has its own. It now reads
+the coefficient from the cap_cmim subcircuit alone, and fails unless it finds exactly one.
+
 **Model speed.** Icarus took 15 s for 16384 conversions when every comparison summed the thirteen
 group steps of each side. The trials now add the step of the group that moves, as the circuit does,
 which halved the time, and the record is 8192 conversions. The whole bench takes about 310 to 380 s
