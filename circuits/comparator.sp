@@ -8,9 +8,10 @@ xclken clke clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 xclkep clke clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; edges well under 100 ps
 
 * bias
-* A resistor into a diode sets about 1.4 uA at slow and 4 uA at fast, mirrored twice into the tail.
-xbiasres vdd biasn vss rhigh w=0.5u l=100u ; 425 kohm at slow, long enough that the current barely depends on the diode
+* A long PMOS into a diode sets the reference, mirrored four times into the tail.
+xbiasload biasn vss vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; in triode, 1.5 uA at slow and 2.3 uA at fast, half the spread of a resistor from vdd, so the slow corner keeps its speed and the fast one its offset shift
 xbiasdiode biasn biasn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reference of the tail mirror, same length
+xbiascap vss biasn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; about 50 fF, holds biasn against the tail drain's step, which otherwise moves the tail current with the common mode
 
 * first stage
 xtail tail biasn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; current source, four times the diode, keeps the pair current as the common mode climbs
@@ -18,8 +19,8 @@ xswitch common clke tail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 xbleed common vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; keeps the common source near its operating point in reset for a quick start
 xgatep inp gatep vss rhigh w=0.5u l=30u ; about 100 kohm, its RC with the gate near the integration time adds thermal noise for the estimator's dither
 xgaten inn gaten vss rhigh w=0.5u l=30u ; matched to xgatep
-xinp drainp gatep common vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 um2, 5.5 mV of offset sigma against the specification's 10 mV; a smaller gate would give the resistor more noise
-xinn drainn gaten common vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xinp
+xinp drainp gatep common vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 0.5 um2 for the gate resistor's noise, wide so that the pair stays near weak inversion and its gain holds the second stage's offset
+xinn drainn gaten common vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xinp
 
 xcasp firstp vdd drainp vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; hides the pair drain from the integrating node; long, so its mismatch barely moves the pair's drain as the common mode climbs
 xcasn firstn vdd drainn vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; matched to xcasp
@@ -27,13 +28,13 @@ xresp firstp clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 xresn firstn clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; matched to xresp
 
 * second stage
-xtop top clkb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; against xholdp, sets the takeover level and so the first-stage gain; wider cuts the gain at fast
-xlatchpp latchp latchn top vdd sg13_lv_pmos w=4u l=0.39u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1.6 um2, its current mismatch reaches the input at 1.2 to 2.6 times its threshold mismatch
-xlatchpn latchn latchp top vdd sg13_lv_pmos w=4u l=0.39u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matched to xlatchpp
+xtop top clkb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; wide, so the latch PMOS set the second stage's current and the takeover level stays high at fast
+xlatchpp latchp latchn top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; takes over before the pair leaves saturation at the highest common mode; a longer or narrower device lowers the takeover level and the offset shift grows
+xlatchpn latchn latchp top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matched to xlatchpp
 xlatchnp latchp latchn vss vss sg13_lv_nmos w=0.8u l=0.18u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerates the latch nodes, a little longer than minimum for its mismatch
 xlatchnn latchn latchp vss vss sg13_lv_nmos w=0.8u l=0.18u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; matched to xlatchnp
-xholdp latchp firstp vss vss sg13_lv_nmos w=0.55u l=0.39u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u ; against the latch PMOS, whose mismatch it divides; larger ones on the integrating node slow the decision at slow past 5 ns
-xholdn latchn firstn vss vss sg13_lv_nmos w=0.55u l=0.39u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u ; matched to xholdp
+xholdp latchp firstp vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 0.5 um2, its threshold and width errors dominate the second stage's offset; larger ones load the integrating node and cut the noise
+xholdn latchn firstn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to xholdp
 
 * latch output inverters
 xsetn setb latchp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; equal loads on both latch outputs whatever the held state

@@ -820,7 +820,6 @@ HOP = 0.60                # where gaten steps between its tracks, either side of
 MIDDLE_GAP = 2.0          # between the cascodes, whose vdd gate stubs would pass the latch pair's crossing
                           # closer on its Metal4 side and unbalance latchp and latchn
 TOP_GAP = 0.8             # either side of xtop, whose gate contact on one side couples to one reset drain
-BIAS_SEGMENT = 25.0       # longest straight piece of the bias resistor
 EDGE_MARGIN = 0.80        # from the widest row to the first riser on each side
 BANK_GAP = 0.60           # from the resistor bank to the channel over it
 
@@ -839,7 +838,7 @@ TRACKS = {
     "pair_low": ["vss", "", "common", "", "drainp^drainn", ""],
     "quad": ["gate.low", "", "", "", "gate.high"],
     "pair_high": ["drainp|drainn", "", "vss"],
-    "second": ["firstp|firstn", "", "vss", "latchp^latchn", "", "setb|clearb", "clk", "clkb", "clke", "vdd"],
+    "second": ["firstp|firstn", "", "vss", "latchp^latchn", "", "setb|clearb", "clk", "clkb", "clke", "vdd", "biasn"],
     "latch": ["vdd", "outp|outn", "state^stateb", "", "setb|clearb", "vss"],
 }
 
@@ -853,6 +852,7 @@ EDGE_RISERS = [
     ("vss", "vss", ["bank", "pair_low", "pair_high", "second", "latch"]),
     ("vdd", "vdd", ["bank", "second", "latch"]),
     (None, "clke", ["bank", "second"]),
+    ("biasn", None, ["bank", "second"]),
 ]
 RISER_PITCH = 0.70
 
@@ -920,8 +920,11 @@ class Floorplan:
         tail = self.mos("xtail", drain="left", front=("g", "s"), gate="top")
         switch = self.mos("xswitch", drain="left", front=("g",), back=("d",))
         self.link(switch, "s", tail, "d")
-        source = Row("tail", -1, [self.tap("ptap1"), self.mos("xbiasdiode", drain="left", gate="top"), switch, tail,
-                                  self.tap("ptap1")])
+        # the bias capacitor on the left and an equal gap on the right keep the switch under common's riser
+        capacitor = self.mos("xbiascap", gate="top")
+        source = Row("tail", -1, [self.tap("ptap1"), capacitor, self.mos("xbiasdiode", drain="left", gate="top"),
+                                  switch, tail, self.tap("ptap1"),
+                                  Gap(capacitor.footprint(self.drawing).width(), "capacitor")])
 
         # input pair as a cross-quad, N P over P N seen from below, dummies at both ends; each row faces its
         # own channel with the drains toward the axis, and the gate contacts sit on the poly's far end, so the
@@ -947,11 +950,15 @@ class Floorplan:
         second_low = Row("second_low", 1, self.symmetric(
             [self.taps("ptap1"), self.halves("xclkbn"), self.halves("xclken"), self.pair("xsetn"), latch_n, hold,
              cascode], [Gap(MIDDLE_GAP, "middle")]))
+        # the bias load stands in the pull-ups' well at the left end, an equal gap at the right keeps the row
+        # centred
         latch_p = self.pair("xlatchpp", front=("d", "g"))
         top = self.mos("xtop", front=("g", "s"))
-        second_high = Row("second_high", -1, self.symmetric(
+        load = self.mos("xbiasload")
+        second_high = Row("second_high", -1, [load] + self.symmetric(
             [self.taps("ntap1"), self.halves("xclkbp"), self.halves("xclkep"), self.pair("xsetp"),
-             latch_p, self.pair("xresp")], [Gap(TOP_GAP, "left"), top, Gap(TOP_GAP, "right")]),
+             latch_p, self.pair("xresp")], [Gap(TOP_GAP, "left"), top, Gap(TOP_GAP, "right")])
+            + [Gap(load.footprint(self.drawing).width(), "load")],
             rail=("top", [(latch_p[0], "s"), (top, "d"), (latch_p[1], "s")]))
 
         # set-reset latch and output drivers; the set devices stand outermost, over the set inverters
@@ -1050,8 +1057,7 @@ def quad_gates(drawing, channel, rows, ends):
 
 
 def resistor_bank(drawing, devices, router, channels, outer, switch_x):
-    """The bleed device upright under the switch and the bias resistor on the left, beyond the gate
-    resistors, hanging under the bank channel."""
+    """The bleed device upright under the switch, hanging under the bank channel."""
     bank = channels["bank"]
     top = bank.bottom - BANK_GAP
 
@@ -1066,32 +1072,6 @@ def resistor_bank(drawing, devices, router, channels, outer, switch_x):
             router.rise(pin.net, pin.x, pin.y, [channels["pair_low"]])
         else:
             router.pin(bank, pin.net, pin.x, pin.y)
-
-    # bias resistor on the left, cut into an even number of straight pieces in series, ends on the top heads
-    bias = devices["xbiasres"]
-    count = int(2 * -(-bias.l // (2 * BIAS_SEGMENT)))
-    piece = snap(bias.l / count)
-    if abs(piece * count - bias.l) > 1e-6:
-        raise LayoutError(f"xbiasres l = {bias.l} um does not cut into {count} pieces on the grid")
-    plus, minus = bias.nodes[0], bias.nodes[1]
-    pieces = []
-    for index in range(count):
-        ends = (f"bias.{index}" if index else minus, f"bias.{index + 1}" if index + 1 < count else plus)
-        high, low = (ends[0], ends[1]) if index % 2 == 0 else (ends[1], ends[0])
-        part = Resistor(drawing, bias.w, piece, low, high, f"xbiasres.{index}")
-        x = -snap(outer + RESISTOR_PITCH * (index + 0.5))
-        head = part.heads["high"]
-        part.shift = db.DVector(snap(x - head.center().x), snap(top - 0.5 - head.top))
-        part.place(drawing)
-        pieces.append(part)
-    for first, second in zip(pieces, pieces[1:]):
-        end = "high" if first.nets["high"] == second.nets["high"] else "low"
-        one, other = sorted([first.head(end), second.head(end)], key=lambda shape: shape.left)
-        drawing.shape(METAL1, box(one.left, one.bottom, other.right, one.top), first.nets[end])
-    for part in (pieces[0], pieces[-1]):
-        head = part.head("high")
-        drawing.via1(head.center().x, head.center().y, part.nets["high"])
-        router.pin(bank, part.nets["high"], head.center().x, head.center().y)
 
 
 def build():
