@@ -12,9 +12,9 @@ import measure  # noqa: E402
 
 CORNERS = ("slow", "fast")
 
-# In the CI run of commit 9ef99e0 the slowest of 40 mismatch samples at slow decided in 4.14 ns
-# against 3.98 ns nominal, 4 % more, so the nominal decision time is raised by 10 %. The fastest
-# response is lowered by 20 %, since it is measured at 100 mV and a full-scale trial decides faster.
+# In a signoff sim run of comparator_delay at commit 386ccce the slowest of 40 mismatch samples at
+# slow decided in 4.31 ns against 4.11 ns nominal, 5 % more, so the nominal decision time is raised
+# by 10 %. The fastest response is lowered by 20 %, since it is measured at 100 mV and a full-scale trial decides faster.
 MAX_MARGIN = 0.10
 MIN_MARGIN = 0.20
 
@@ -63,8 +63,8 @@ def include(result, source):
         f"# ({source}); do not edit.\n"
         f"# Largest: the slowest decision at 1 mV past the trip point, {result['decision_ns']:.3f} ns at "
         f"{result['max_corner']},\n"
-        f"# plus {MAX_MARGIN:.0%} for mismatch (the worst of 40 samples at slow was 4.14 ns against\n"
-        f"# 3.98 ns nominal in the CI run of commit 9ef99e0).\n"
+        f"# plus {MAX_MARGIN:.0%} for mismatch (the worst of 40 samples at slow was 4.31 ns against\n"
+        f"# 4.11 ns nominal in a signoff sim run at commit 386ccce).\n"
         f"# Least: the fastest response to 100 mV, {result['response_ns']:.3f} ns at {result['min_corner']}, "
         f"less {MIN_MARGIN:.0%}.\n"
         f"# Both count from cmp_clk rising through half the supply, the decision to 90 % of the output\n"

@@ -108,7 +108,7 @@ window and adds noise, but the gain then moves more along the trajectory: 1.5 an
 current raised the noise by 6 to 8 % and took the shift to 1.06 mV at tt and 1.07 mV at fast (16
 seeds, schematic with the extracted wiring added as capacitors).
 
-We put the offset first. A 1/1 um pair, a 1.5/0.26 um cascode, 4/0.39 um latch PMOS, 0.8/0.18 um
+We put the offset first. In the previous revision a 1/1 um pair, a 1.5/0.26 um cascode, 4/0.39 um latch PMOS, 0.8/0.18 um
 latch NMOS and 0.55/0.39 um hold devices, with xtop at 0.7 um, give on the extracted comparator
 with the shortened gate and integrating wiring (Comparator layout, below), from `signoff sim
 signoff/adc.toml BENCH --corner C`:
@@ -137,6 +137,62 @@ needs roughly three times that, about 8 uA on each node. The discharge then runs
 lowers the first-stage gain and raises the second stage's offset at the input, and at 2 % current
 mismatch (20 um2 in weak inversion) the sources alone would add about 4 mV of offset. Devices of
 about 200 um2 each would bring that near 1 mV, which is several times the present core.
+
+**Second stage and bias, current revision.** Sensitivity runs found the second stage holding the
+offset at fast. We shifted one device's threshold by 10 mV with a source in series with its gate
+and found the trip point by the offset deck's bisection, on the schematic with the extracted wiring
+added as capacitors to ground. One latch PMOS moved the trip point by 6.5, 10.7 and 21 mV at slow,
+tt and fast, and one hold device by 2.1, 3.0 and 4.6 mV. The wide 4/0.39 um PMOS ran starved behind
+the 0.7 um xtop, close to weak inversion, so each millivolt of its threshold became a large current
+error. With a 3 um xtop the latch PMOS carry their own current in strong inversion.
+
+Runs with the kit's mismatch switched off on all but one group of devices (instance parameter
+`mm_ok=0`, 16 to 24 samples at fast) then showed the hold devices' share, 6.0 mV of offset and
+0.78 mV of shift at 0.55/0.39 um. The kit draws a 4 nm width and a 2 nm length error for each
+device whatever its area, so small devices carry more current mismatch than their threshold term
+suggests. The hold devices are now 1/0.5 um.
+
+The shift (highest less start) follows the level at which the latch takes over from the hold
+devices. A 10 mV threshold shift of one hold device moved the shift by 4.6 mV when the integrating
+nodes fell to 0.35 V at fast before takeover, and by 0.44 mV when they stopped at 0.64 V. The 2/0.39 um latch PMOS keep
+that level near 0.74 V at fast. A longer or narrower PMOS lowers the level and the shift grows.
+
+More tail current also moved the shift at fast. Halving the tail gave 0.24 mV against 0.41 mV (40
+samples, schematic), but the decision at slow then took 5.24 ns. The resistor from vdd set 1.33,
+2.41 and 4.25 uA at slow, tt and fast, because both the supply and the resistor's corner push it
+the same way. A 0.15/3 um PMOS in triode sets 1.48, 1.89 and 2.33 uA (operating point of the bias
+alone), so slow keeps its speed and fast runs on half the current. The tail's drain step also
+reached biasn through its gate-drain capacitance and moved it by 12 mV between the start and highest
+common modes at fast. A 2/2 um MOS capacitor on biasn holds it, and without it the shift at fast was
+0.50 mV against 0.41 mV (40 samples, schematic).
+
+The wider 1/0.5 um pair stays nearer weak inversion, so its gain holds the second stage's offset,
+and its 0.5 um2 of gate lets the resistor add more noise. `signoff sim signoff/adc.toml
+comparator_noise comparator_offset comparator_delay --corner tt,slow,fast` on the extracted
+comparator gave:
+
+| Figure | slow | tt | fast |
+| --- | --- | --- | --- |
+| noise, mV rms | 0.81 | 0.88 | 0.90 |
+| offset, mV (40 samples) | 6.5 | 6.3 | 6.2 |
+| shift, highest less start, mV | 0.41 | 0.31 | 0.45 |
+| shift, final less start, mV | 0.32 | 0.20 | 0.24 |
+| decision time, ns (nominal, worst of 40) | 4.11, 4.31 | 3.12 | 2.73 |
+
+The layout grew to 42 by 54 um, because the bias load sits in the pull-ups' well with an equal gap
+at the other end of the row to keep it centred.
+
+**Noise against offset, the bound.** The noise row stays missed, and the runs above show why it
+cannot be traded back from the offset margin. The pair's own noise goes as 4kT gamma / (A C), where
+A is the first-stage gain and C the integrating node, while the second stage's offset reaches the
+input divided by A, and its input devices sit on that node, so their offset falls only as
+1/sqrt(C). With about 2 fF of cascode drain, reset drain and wiring on each integrating node, 1.2 mV
+at slow needs A C near 7 fF, which leaves hold devices of about 1 fF with 17 mV of threshold offset
+over a gain of about 3. The gate resistor's share stays under kT/Cg, and a smaller pair buys noise
+at a poor rate: going from 0.7 to 0.5 um2 added 0.04 mV of noise at slow and 1 mV of offset at fast
+(schematic, 40 samples). The noise row is the fourth attempt on record (the first cut, the gate
+resistors on the 0.49 um2 pair, the 1 um2 pair, this revision), and it stays in the pending list with
+its best figure.
 
 ## Sampler
 
