@@ -31,8 +31,8 @@ the tables from the last run without simulating again.
 ## Results
 
 The run below is on the extracted comparator (the configuration's layout key) and the schematic of
-the other blocks, at 433ffe1 with only signoff/pending changed, so the comparator is the one with
-the 1 um2 pair and the shortened wiring. Every block works at every crossing and every row is met
+the other blocks, at 8218ba5 with only signoff/pending and documents changed, so the comparator is
+the revised one with the 1/0.5 um pair and the PMOS bias load. Every block works at every crossing and every row is met
 apart from comparator_noise, which misses its 1.0 mV floor at each crossing as at the corners and
 stands in signoff/pending. Every figure the benches printed is listed, and a failed run is listed
 with its message. A range (from to) is a figure that the bench printed more than once. No row judges
@@ -44,22 +44,22 @@ the nominal comparator offset here, because the offset rows are sigmas over 40 m
 
 | Crossing | MOS | Resistors and capacitors | vdd and vref | Temperature | Started | Exit status |
 |---|---|---|---|---|---|---|
-| ss_wcs_1v32_cold | ss | wcs and wcs | 1.32 V and 1.32 V | -40 C | 2026-12-24 20:27 UTC | 1 |
-| ff_bcs_1v08_hot | ff | bcs and bcs | 1.08 V and 1.08 V | 85 C | 2026-12-24 20:30 UTC | 1 |
-| ss_bcs_1v08_cold | ss | bcs and bcs | 1.08 V and 1.08 V | -40 C | 2026-12-24 20:32 UTC | 1 |
-| ff_wcs_1v32_hot | ff | wcs and wcs | 1.32 V and 1.32 V | 85 C | 2026-12-24 20:34 UTC | 1 |
+| ss_wcs_1v32_cold | ss | wcs and wcs | 1.32 V and 1.32 V | -40 C | 2026-12-25 04:44 UTC | 1 |
+| ff_bcs_1v08_hot | ff | bcs and bcs | 1.08 V and 1.08 V | 85 C | 2026-12-25 04:45 UTC | 1 |
+| ss_bcs_1v08_cold | ss | bcs and bcs | 1.08 V and 1.08 V | -40 C | 2026-12-25 04:46 UTC | 1 |
+| ff_wcs_1v32_hot | ff | wcs and wcs | 1.32 V and 1.32 V | 85 C | 2026-12-25 04:47 UTC | 1 |
 
-Commits: 433ffe13a962eb40db36a1ea9315ebd5ccbbcdb2, 433ffe13a962eb40db36a1ea9315ebd5ccbbcdb2 with local changes.
+Commits: 8218ba585ea5618b1e5475627086eaabd5eb9a80, 8218ba585ea5618b1e5475627086eaabd5eb9a80 with local changes.
 
 Views: Schematic of sg13g2_inv_1, sampler, sg13g2_inv_16, sg13g2_buf_1, dac_drivers and 1 more.
 
 Commands:
 
 ```
-signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ss_wcs_1v32_cold --samples 0 -j 3 --out build/crossings/ss_wcs_1v32_cold
-signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ff_bcs_1v08_hot --samples 0 -j 3 --out build/crossings/ff_bcs_1v08_hot
-signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ss_bcs_1v08_cold --samples 0 -j 3 --out build/crossings/ss_bcs_1v08_cold
-signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ff_wcs_1v32_hot --samples 0 -j 3 --out build/crossings/ff_wcs_1v32_hot
+signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ss_wcs_1v32_cold --samples 0 -j 4 --out build/crossings/ss_wcs_1v32_cold
+signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ff_bcs_1v08_hot --samples 0 -j 4 --out build/crossings/ff_bcs_1v08_hot
+signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ss_bcs_1v08_cold --samples 0 -j 4 --out build/crossings/ss_bcs_1v08_cold
+signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_steps comparator_delay comparator_noise comparator_offset --corner ff_wcs_1v32_hot --samples 0 -j 4 --out build/crossings/ff_wcs_1v32_hot
 ```
 
 ### Rows
@@ -67,12 +67,12 @@ signoff sim tools/crossings.toml startup sampler_stress dac_settling injection_s
 | Row | Figure | Limit | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|---|---|
 | startup | startup.boost_cycles | at most 2 | 0 samples, met | 0 samples, met | 0 samples, met | 0 samples, met |
-| decision_time | comparator_delay.decision_ns | at most 5 | 2.6134 ns, met | 2.682 ns, met | 3.7789 ns, met | 2.3179 ns, met |
-| comparator_noise | comparator_noise.noise_mv | at least 1, at most 3 | **0.77687 mV rms, missed** | **0.95472 mV rms, missed** | **0.74169 mV rms, missed** | **0.98206 mV rms, missed** |
-| dac_settling | dac_settling.error_lsb | at most 0.5 | 0.005756 LSB, met | 0.00768 LSB, met | 0.0064948 LSB, met | 0.0053915 LSB, met |
-| capture_hold | comparator_delay.hold_ns | at least 0.5 | 9.921 ns, met | 10.015 ns, met | 10.537 ns, met | 9.8002 ns, met |
-| dac_settling_corners | dac_settling.error_lsb | at most 0.5 | 0.005756 LSB, met | 0.00768 LSB, met | 0.0064948 LSB, met | 0.0053915 LSB, met |
-| injection_steps | injection_steps.error_lsb | at most 0.125 | 0.0032584 LSB, met | 0.0052095 LSB, met | 0.0052057 LSB, met | 0.0031391 LSB, met |
+| decision_time | comparator_delay.decision_ns | at most 5 | 2.5454 ns, met | 3.6143 ns, met | 4.0551 ns, met | 2.7496 ns, met |
+| comparator_noise | comparator_noise.noise_mv | at least 1, at most 3 | **0.8507 mV rms, missed** | **0.8564 mV rms, missed** | **0.74648 mV rms, missed** | **0.98967 mV rms, missed** |
+| dac_settling | dac_settling.error_lsb | at most 0.5 | 0.0042279 LSB, met | 0.0080593 LSB, met | 0.0054993 LSB, met | 0.0055854 LSB, met |
+| capture_hold | comparator_delay.hold_ns | at least 0.5 | 9.8761 ns, met | 10.474 ns, met | 10.651 ns, met | 10.018 ns, met |
+| dac_settling_corners | dac_settling.error_lsb | at most 0.5 | 0.0042279 LSB, met | 0.0080593 LSB, met | 0.0054993 LSB, met | 0.0055854 LSB, met |
+| injection_steps | injection_steps.error_lsb | at most 0.125 | 0.0029627 LSB, met | 0.0054688 LSB, met | 0.0054155 LSB, met | 0.0028815 LSB, met |
 | sampler_terminal_voltage | sampler_stress.sampler_terminal_v | at most 1.65 | 1.528 V, met | 1.1937 V, met | 1.2089 V, met | 1.4939 V, met |
 | track_time_constant | sampler_stress.track_tau_ns | at most 3 | 1.5361 ns, met | 1.9139 ns, met | 2.1567 ns, met | 1.6911 ns, met |
 
@@ -114,73 +114,76 @@ Rows over mismatch samples, left out by --samples 0: decision_time_mismatch, com
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| full_edge | 1.3011e-07 | 1.3011e-07 | 1.3014e-07 | 1.301e-07 |
-| full_early | 0.65409 | 0.53426 | 0.53415 | 0.65421 |
-| full_settled | 0.65408 | 0.53425 | 0.53414 | 0.65419 |
-| full_before | -0.65412 | -0.534 | -0.53416 | -0.65396 |
-| full_late | 0.65408 | 0.53425 | 0.53414 | 0.65419 |
-| full_quiet | 0.65409 | 0.53426 | 0.53415 | 0.6542 |
+| full_edge | 1.3011e-07 | 1.3011e-07 | 1.3013e-07 | 1.301e-07 |
+| full_early | 0.65429 | 0.53447 | 0.53434 | 0.65441 |
+| full_settled | 0.65428 | 0.53445 | 0.53433 | 0.6544 |
+| full_before | -0.65425 | -0.53413 | -0.53429 | -0.6541 |
+| full_late | 0.65428 | 0.53446 | 0.53433 | 0.6544 |
+| full_quiet | 0.65428 | 0.53447 | 0.53434 | 0.65441 |
 | msb_edge | 2.4011e-07 | 2.4011e-07 | 2.4014e-07 | 2.401e-07 |
-| msb_early | -1.5265e-05 | 0.00015701 | 1.767e-05 | 0.00012603 |
-| msb_settled | -4.2551e-07 | 0.00015718 | 1.9219e-05 | 0.00013027 |
-| msb_before | 0.65408 | 0.53425 | 0.53414 | 0.65419 |
-| msb_late | -4.3526e-07 | 0.00015721 | 1.921e-05 | 0.00013028 |
-| msb_quiet | -4.8095e-07 | 0.00015729 | 1.918e-05 | 0.00013031 |
-| fs_step_lsb | 507.42 | 506.43 | 506.45 | 507.4 |
-| msb_step_lsb | 253.7 | 253.2 | 253.21 | 253.7 |
-| error_fs_lsb | 0.0041503 | 0.00768 | 0.0064948 | 0.0053915 |
-| error_msb_lsb | 0.005756 | 7.6705e-05 | 0.00073434 | 0.0016447 |
-| error_lsb | 0.005756 | 0.00768 | 0.0064948 | 0.0053915 |
-| droop_lsb | 0.0029867 | 0.0057363 | 0.0050252 | 0.0045382 |
+| msb_early | -2.5067e-06 | 0.00015733 | 1.6452e-05 | 0.00013018 |
+| msb_settled | -1.5486e-06 | 0.00015725 | 1.6437e-05 | 0.00013022 |
+| msb_before | 0.65427 | 0.53445 | 0.53433 | 0.65439 |
+| msb_late | -1.5281e-06 | 0.00015727 | 1.644e-05 | 0.00013024 |
+| msb_quiet | -1.466e-06 | 0.00015733 | 1.6444e-05 | 0.00013031 |
+| fs_step_lsb | 507.55 | 506.59 | 506.61 | 507.54 |
+| msb_step_lsb | 253.78 | 253.29 | 253.3 | 253.78 |
+| error_fs_lsb | 0.0042279 | 0.0080593 | 0.0054993 | 0.0055854 |
+| error_msb_lsb | 0.00037163 | 4.0913e-05 | 7.187e-06 | 1.4817e-05 |
+| error_lsb | 0.0042279 | 0.0080593 | 0.0054993 | 0.0055854 |
+| droop_lsb | 0.003297 | 0.0057363 | 0.004077 | 0.0040727 |
 
 #### injection_steps
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| before_p | 0.65951 to 1.313 | 0.53946 to 1.073 | 0.53774 to 1.0713 | 0.65943 to 1.3129 |
-| before_n | 0.65951 to 1.313 | 0.53946 to 1.073 | 0.53774 to 1.0713 | 0.65943 to 1.3129 |
-| after_p | 0.65697 to 1.313 | 0.53737 to 1.073 | 0.53565 to 1.0713 | 0.65689 to 1.3129 |
-| after_n | 0.65698 to 1.313 | 0.53738 to 1.073 | 0.53566 to 1.0713 | 0.6569 to 1.3129 |
-| error_lsb | 0.0032584 | 0.0052095 | 0.0052057 | 0.0031391 |
-| plus_four_lsb | 0.99674 | 1.0052 | 1.0052 | 0.99686 |
-| minus_four_lsb | -0.99678 | -1.0052 | -1.0052 | -0.99686 |
-| lsb_mv | 2.5527 | 2.0841 | 2.0842 | 2.5527 |
+| before_p | 0.65951 to 1.3131 | 0.53946 to 1.0731 | 0.53774 to 1.0714 | 0.65943 to 1.3131 |
+| before_n | 0.65951 to 1.3131 | 0.53946 to 1.0731 | 0.53775 to 1.0714 | 0.65943 to 1.3131 |
+| after_p | 0.65697 to 1.3131 | 0.53737 to 1.0731 | 0.53565 to 1.0714 | 0.65689 to 1.3131 |
+| after_n | 0.65698 to 1.3131 | 0.53738 to 1.0731 | 0.53566 to 1.0714 | 0.6569 to 1.3131 |
+| error_lsb | 0.0029627 | 0.0054688 | 0.0054155 | 0.0028815 |
+| plus_four_lsb | 0.99704 | 1.0055 | 1.0054 | 0.99712 |
+| minus_four_lsb | -0.99708 | -1.0054 | -1.0054 | -0.99712 |
+| lsb_mv | 2.5533 | 2.0847 | 2.0847 | 2.5533 |
 
 #### comparator_delay
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| preset_rising | 8.3772e-09 to 8.3938e-09 | 6.9409e-06 | 5.492e-09 to 5.5085e-09 | 6.6621e-06 to 6.6622e-06 |
+| preset_rising | 8.3564e-09 to 8.3572e-09 | 6.9412e-06 to 6.9414e-06 | 5.4789e-09 to 5.5599e-09 | 6.6621e-06 |
 | held_rising | 1.32 | 1.08 | 1.08 | 1.32 |
-| delay_rising | 2.3145e-09 to 2.6134e-09 | 2.463e-09 to 2.682e-09 | 3.4766e-09 to 3.7789e-09 | 2.1044e-09 to 2.315e-09 |
-| capture_rising | 2.6071e-08 to 2.6072e-08 | 2.6072e-08 | 2.6092e-08 | 2.6062e-08 |
-| lost_rising | 3.5993e-08 to 3.6236e-08 | 3.6087e-08 to 3.6259e-08 | 3.6629e-08 to 3.6958e-08 | 3.5862e-08 to 3.6027e-08 |
-| preset_falling | 8.3777e-09 to 8.3945e-09 | 6.9438e-06 to 6.9439e-06 | 5.4933e-09 to 5.5113e-09 | 6.6644e-06 |
+| delay_rising | 2.2226e-09 to 2.5454e-09 | 3.2286e-09 to 3.6143e-09 | 3.4413e-09 to 4.0551e-09 | 2.4626e-09 to 2.7496e-09 |
+| capture_rising | 2.6073e-08 | 2.6073e-08 | 2.6093e-08 to 2.6094e-08 | 2.6062e-08 |
+| lost_rising | 3.5949e-08 to 3.6182e-08 | 3.6547e-08 to 3.6817e-08 | 3.6744e-08 to 3.7163e-08 | 3.6081e-08 to 3.6291e-08 |
+| evaluate_rising | 3.4412e-08 | 3.4411e-08 | 3.4436e-08 | 3.4399e-08 |
+| preset_falling | 8.3564e-09 to 8.3571e-09 | 6.9447e-06 | 5.48e-09 to 5.5647e-09 | 6.6645e-06 to 6.6646e-06 |
 | held_falling | 1.32 | 1.08 | 1.08 | 1.32 |
-| delay_falling | 2.3023e-09 to 2.6088e-09 | 2.4621e-09 to 2.68e-09 | 3.4555e-09 to 3.7626e-09 | 2.1052e-09 to 2.3179e-09 |
-| capture_falling | 2.6072e-08 | 2.6072e-08 | 2.6092e-08 | 2.6062e-08 |
-| lost_falling | 3.5996e-08 to 3.6239e-08 | 3.609e-08 to 3.6262e-08 | 3.6635e-08 to 3.6964e-08 | 3.5864e-08 to 3.6029e-08 |
-| decision_ns | 2.6134 | 2.682 | 3.7789 | 2.3179 |
-| hold_ns | 9.921 | 10.015 | 10.537 | 9.8002 |
+| delay_falling | 2.2161e-09 to 2.5415e-09 | 3.2249e-09 to 3.6089e-09 | 3.4375e-09 to 4.0457e-09 | 2.4593e-09 to 2.7482e-09 |
+| capture_falling | 2.6073e-08 | 2.6073e-08 | 2.6093e-08 to 2.6094e-08 | 2.6063e-08 |
+| lost_falling | 3.5953e-08 to 3.6187e-08 | 3.6553e-08 to 3.6823e-08 | 3.6751e-08 to 3.7171e-08 | 3.6085e-08 to 3.6295e-08 |
+| evaluate_falling | 3.4412e-08 | 3.4411e-08 | 3.4436e-08 | 3.4399e-08 |
+| decision_ns | 2.5454 | 3.6143 | 4.0551 | 2.7496 |
+| hold_ns | 9.8761 | 10.474 | 10.651 | 10.018 |
+| response_ns | 1.5369 | 2.1362 | 2.3082 | 1.6814 |
 
 #### comparator_noise
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| integration_start | 1.3878e-09 | 1.3797e-09 | 1.6311e-09 | 1.2804e-09 |
-| takeover | 2.4462e-09 | 2.3215e-09 | 2.7078e-09 | 2.3038e-09 |
-| start_level | 1.3325 | 1.0965 | 1.0872 | 1.3431 |
-| takeover_level | 0.73464 | 0.62035 | 0.55664 | 0.80493 |
-| integration_ns | 1.0584 | 0.94179 | 1.0767 | 1.0234 |
-| noise_mv | 0.77687 | 0.95472 | 0.74169 | 0.98206 |
+| integration_start | 1.4234e-09 | 1.4159e-09 | 1.6897e-09 | 1.3068e-09 |
+| takeover | 2.4798e-09 | 3.2649e-09 | 3.208e-09 | 2.7521e-09 |
+| start_level | 1.3294 | 1.0928 | 1.0852 | 1.3389 |
+| takeover_level | 0.7223 | 0.61658 | 0.60207 | 0.75601 |
+| integration_ns | 1.0564 | 1.849 | 1.5182 | 1.4452 |
+| noise_mv | 0.8507 | 0.8564 | 0.74648 | 0.98967 |
 
 #### comparator_offset
 
 | Figure | ss_wcs_1v32_cold | ff_bcs_1v08_hot | ss_bcs_1v08_cold | ff_wcs_1v32_hot |
 |---|---|---|---|---|
-| offset_mv | -0.061743 | -0.14719 | -0.061743 | -0.26316 |
-| shift_highest_mv | 0.036621 | 0.042725 | 0.061035 | 0.054932 |
-| shift_final_mv | 0.024414 | 0.030518 | 0.048828 | 0.036621 |
+| offset_mv | -0.25095 | -0.17771 | -0.14109 | -0.3364 |
+| shift_highest_mv | 0.0051172 | -0.033945 | -0.02418 | -0.033945 |
+| shift_final_mv | 0.0051172 | -0.02418 | -0.02418 | -0.02418 |
 
 <!-- end: written by make crossings -->
 
