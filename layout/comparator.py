@@ -821,7 +821,7 @@ MIDDLE_GAP = 2.0          # between the cascodes, whose vdd gate stubs would pas
                           # closer on its Metal4 side and unbalance latchp and latchn
 TOP_GAP = 0.8             # either side of xtop, whose gate contact on one side couples to one reset drain
 EDGE_MARGIN = 0.80        # from the widest row to the first riser on each side
-BANK_GAP = 0.60           # from the resistor bank to the channel over it
+BANK_GAP = 0.60           # from the bleed device to the channel over it
 
 # The right half of each symmetric row mirrors the left; each name maps to its mirror image.
 MIRROR = {"xsetn": "xclearn", "xsetp": "xclearp", "xholdp": "xholdn", "xlatchnp": "xlatchnn",
@@ -915,7 +915,7 @@ class Floorplan:
         return [left for left, _ in pairs] + list(centre) + [right for _, right in reversed(pairs)]
 
     def rows(self):
-        # tail current source, its switch and the bias diode, over the resistor bank; the switch stands near
+        # tail current source, its switch and the bias diode over the bleed device; the switch stands near
         # the axis, and common rises through its drain from the bleed device below
         tail = self.mos("xtail", drain="left", front=("g", "s"), gate="top")
         switch = self.mos("xswitch", drain="left", front=("g",), back=("d",))
@@ -987,7 +987,7 @@ class Floorplan:
 
 def gate_resistors(drawing, devices, router, channels, rows):
     """Gate resistors, mirror images about the axis, hanging right beside the tail and pair rows with the
-    gate end on the upper gate track and a dummy outside each. Returns the gate ends and the outer edge."""
+    gate end on the upper gate track and a dummy outside each. Returns the gate ends."""
     y = channels["quad"].y["gate.high"]
     reach = 0.0
     for row in rows:
@@ -1020,7 +1020,7 @@ def gate_resistors(drawing, devices, router, channels, rows):
             else:
                 ends[high] = high_end
                 drawing.label(METAL1, low, low_end.x, low_end.y)
-    return ends, centre + 1.5 * RESISTOR_PITCH
+    return ends
 
 
 def quad_gates(drawing, channel, rows, ends):
@@ -1056,7 +1056,7 @@ def quad_gates(drawing, channel, rows, ends):
     drawing.shape(METAL3, box(HOP - half, middle - half, HOP + half, high + 0.145), "gaten")
 
 
-def resistor_bank(drawing, devices, router, channels, outer, switch_x):
+def bleed_device(drawing, devices, router, channels, switch_x):
     """The bleed device upright under the switch, hanging under the bank channel."""
     bank = channels["bank"]
     top = bank.bottom - BANK_GAP
@@ -1109,10 +1109,10 @@ def build():
             router.lift(part.nets["d"], part.strip("d").center().x, [channels["pair_low"], channels["pair_high"]])
     for pin in sources:
         router.drop(pin.net, pin.x, pin.y, channels["pair_low"])
-    ends, outer = gate_resistors(drawing, devices, router, channels, rows)
+    ends = gate_resistors(drawing, devices, router, channels, rows)
     quad_gates(drawing, channels["quad"], rows, ends)
     switch = next(part for row in rows for part in row.all_parts() if part.name == "xswitch")
-    resistor_bank(drawing, devices, router, channels, outer, switch.strip("d").center().x)
+    bleed_device(drawing, devices, router, channels, switch.strip("d").center().x)
 
     # risers beyond the rows they pass, outward of any earlier riser whose height they share
     taken = {-1: [], 1: []}
