@@ -109,8 +109,8 @@ crossings-doc:
 # datasheet figures of the model at tt: one model bench run, then the model on the parameter files it
 # wrote; doc/model_figures.md and the plots are rewritten, the data stays in build/model-figures.
 # The current for the figure of merit is an input, from a loop bench run at tt.
-SUPPLY_UA ?= 27.42
-SUPPLY_SOURCE ?= supply_ua of the loop bench at tt at commit 870e36a, from signoff sim signoff/adc.toml loop --corner tt --samples 0 -j 1, with the comparator extracted and the other blocks from their schematics
+SUPPLY_UA ?= 34.02
+SUPPLY_SOURCE ?= supply_ua of the loop bench at tt in the CI run of commit 57d15f6, with the comparator extracted and the other blocks from their schematics
 MODEL_FIGURE_JOBS ?= 3
 
 model-figures: layout

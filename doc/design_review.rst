@@ -74,9 +74,11 @@ First review
        6 at the high end. The offset bench prints the shift.
      - comparator_offset (offset_mv and the signed shifts) with our rows offset_shift_highest and
        offset_shift_final. The model bench takes each mismatch seed's trip points at the start,
-       highest and final common modes and interpolates them at every comparison. The shift still
-       misses (see C10), and make model-figures shows its cost: seed 8, whose trip point rises by
-       1.68 mV, has 0.61 LSB of INL, and 0.12 LSB with its trip point held.
+       highest and final common modes and interpolates them at every comparison. The shift is met
+       since the second stage's revision (see C10). make model-figures at 44791cc showed the cost
+       of a large one on the previous comparator: seed 8, whose trip point rose by 1.68 mV, had
+       0.61 LSB of INL, and 0.12 LSB with its trip point held. At 315055a the worst INL is
+       0.230 LSB (seed 4).
    * - B2
      - serious
      - Offset found by slow ramps takes 40 to 90 CPU minutes over 120 mismatch runs.
@@ -90,16 +92,16 @@ First review
        linearity it lacks.
      - The model runs 10 fixed unit-mismatch seeds with the kit's cmim sigma and prints the worst.
      - model bench: ten seeds, each array drawn from the kit's cap_cmim coefficient read from the
-       kit's model file, at every corner. The worst seed (seed 3) limits SFDR to 73.7 dB at tt in the CI run of b8a031d (stretch row,
-       missed). make model-figures: DAC-alone INL at most 0.20 LSB and DNL 0.27 LSB over the ten
+       kit's model file, at every corner. The worst seed limits SFDR to 76.1 dB at tt in the CI run of 57d15f6 (stretch row,
+       missed). make model-figures at 315055a: DAC-alone INL at most 0.181 LSB and DNL 0.273 LSB over the ten
        seeds.
    * - B4
      - serious
      - Injection gain has little margin: 3.5 dB in the behavioural loop against the 3 dB row.
      - Comparator noise 1.2 to 2.0 mV and offset shift 0.5 mV kept as hard budgets.
-     - model bench, row injection_gain at every corner: 2.60, 2.72 and 2.55 dB at tt, slow and fast in the CI run of b8a031d. *Still missed*, on the comparator
-       noise under its floor and the worst seed's DAC mismatch (design notes); it stands in
-       signoff/pending.
+     - model bench, row injection_gain at every corner: 3.03, 2.86 and 2.82 dB at tt, slow and fast
+       in the CI run of 57d15f6. *Still missed* at slow and fast, on the comparator noise under its
+       floor and the worst seed's DAC mismatch (design notes); it stands in signoff/pending.
 
 Second reading
 --------------
@@ -241,20 +243,20 @@ Review of the first cut
      - rhigh resistors in series with the gates, whose RC is near the integration time, and a
        biased current-source tail. The bench averages the spectrum over the window (second reading,
        case 2). A 0.49 um2 pair reached 1.03 mV at slow on the schematic but 12.8 mV of offset at tt
-       once drawn, so the pair is now 1 um2.
-     - comparator_noise at every corner, extracted: 0.77, 0.87 and 0.96 mV at slow, tt and fast.
-       *Still missed*; it stands in signoff/pending with three recorded attempts and the bound that
-       ties the resistor's noise to the pair's offset (design notes).
+       once drawn. The revised second stage freed offset margin, and the pair is now 1/0.5 um.
+     - comparator_noise at every corner, extracted: 0.81, 0.88 and 0.90 mV at slow, tt and fast
+       (CI run of 57d15f6). *Still missed*; it stands in signoff/pending with four recorded attempts and
+       the bound that ties the noise to the offset (design notes).
    * - C10
      - serious
      - offset_shift took the sigma of a range, which is never negative, and ran at 27 C only.
      - Two signed shifts (highest less start, final less start), the sigma of each, at every
        corner. The offset is also judged at slow and fast over the same 40 seeds.
      - comparator_offset: our rows offset_shift_highest, offset_shift_final and
-       comparator_offset_corners, 40 samples, extracted. The offset is 7.0, 9.0 and 15.7 mV at slow,
-       tt and fast, and the highest shift 0.71, 0.66 and 0.55 mV (CI run of b8a031d). The shifts and the offset at fast
-       miss after three recorded attempts and stand in signoff/pending with their figures. The model
-       bench takes each seed's trip points into its SNDR rows.
+       comparator_offset_corners, 40 samples, extracted. The offset is 6.5, 6.3 and 6.2 mV at slow,
+       tt and fast, the highest shift 0.41, 0.31 and 0.45 mV and the final shift 0.32, 0.20 and
+       0.24 mV (CI run of 57d15f6), all met since the latch PMOS, hold devices and bias were revised
+       (design notes). The model bench takes each seed's trip points into its SNDR rows.
    * - C11
      - serious
      - The table's end counts, half a count in, bias the estimate, and the best bound depends on
@@ -270,7 +272,7 @@ Review of the first cut
        only by the gain, and benches probe inner nets by name.
      - A cross-quad pair with dummies, mirrored integrating and latch nodes, labels on probed nets,
        and an extraction check of the matched nets.
-     - make layout-check in CI: firstp and firstn 3.9 aF apart, latchp and latchn 9.9 aF apart on
+     - make layout-check in CI: firstp and firstn 5.3 aF apart, latchp and latchn 10.4 aF apart on
        the extraction (limit 20 aF). signoff/comparator.toml: DRC, LVS and the extracted decision
        time at its corners, SIGNOFF PASS. The benches of signoff/adc.toml simulate the extracted
        comparator. The layout's planted fault (a substrate tap left out) is caught by kit_rules.
@@ -295,16 +297,17 @@ Review of the revised architecture
        plates through their common-mode resistors and were dropped. The resistor's noise is bounded
        by kT/C of the gate, under a quarter of the pair's own offset, so the offset was put first
        (design notes).
-     - comparator_noise and comparator_offset at every corner, extracted. The noise is *still
-       missed* (see C9).
+     - comparator_noise and comparator_offset at every corner, extracted. The offset rows are met,
+       the noise is *still missed* (see C9).
    * - R2
      - serious
      - A triode tail lets the pair's current follow the common-mode step, and nominal trip points
        show no shift.
      - A biased current-source tail, and signed shifts per mismatch seed.
-     - comparator_offset, signed shifts at every corner. The tail runs out of headroom at the start
-       common mode at slow, and the pair at the highest common mode at fast, so the gain still moves
-       along the trajectory (see C10). The model bench takes each seed's own trip points.
+     - comparator_offset, signed shifts at every corner, met (see C10). The tail still runs out of
+       headroom at the start common mode at slow, so a capacitor on the tail's bias, a flatter bias
+       current and a takeover level that stays high keep the second stage's share from moving. The
+       model bench takes each seed's own trip points.
    * - R3
      - serious
      - An ABBA pair cannot be mirrored, so firstp and firstn differ by 0.4 to 0.6 fF.

@@ -42,7 +42,7 @@ up to the moment a next evaluation 100 mV on the other side of the trip point tu
 
 ## Performance
 
-Every figure is from the CI run of commit b8a031d on a clean clone (`bash .ci/run`), at the corners
+Every figure is from the CI run of commit 57d15f6 on a clean clone (`bash .ci/run`), at the corners
 named (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C, with the kit's resistor and
 capacitor corners). The comparator is simulated extracted from its drawn core, and the sampler, DAC
 and drivers from their schematics. Rows whose source is the model bench come from the real-number
@@ -51,34 +51,34 @@ stock flow. A blank cell was not run.
 
 | Quantity | tt | slow | fast | Limit | Margin | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| full scale FS, differential | 1187.0 mV | 1069.3 mV | 1304.3 mV | | | dc, weight run |
-| gain error against vref | -1.08 % | -0.99 % | -1.19 % | | | dc, weight run |
+| full scale FS, differential | 1187.3 mV | 1069.6 mV | 1304.6 mV | | | dc, weight run |
+| gain error against vref | -1.06 % | -0.97 % | -1.17 % | | | dc, weight run |
 | DC error, four inputs, three conversions each | 0.125 LSB | 0.125 LSB | 0.125 LSB | at most 2 LSB | 1.875 LSB | dc |
 | count errors against the trip point | 0 | 0 | 0 | 0 | met | dc |
 | model codes against the transistors, first two conversions | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | 1 LSB | dc (model, noise off) |
-| comparator trip point at the firing common mode | -0.104 mV | -0.025 mV | -0.300 mV | | | dc |
-| residue against an ideal DAC, worst | 0.029 LSB | 0.095 LSB | 0.022 LSB | | | dc |
+| comparator trip point at the firing common mode | -0.257 mV | -0.184 mV | -0.318 mV | | | dc |
+| residue against an ideal DAC, worst | 0.027 LSB | 0.086 LSB | 0.023 LSB | | | dc |
 | conversions in an odd code | 6 | 6 | 6 | at least 1 | 5 | dc |
 | conversions injecting a non-zero code | 8 | 8 | 8 | at least 1 | 7 | dc |
-| estimation error | 0.230 LSB rms | | | at most 0.5 LSB rms | 0.270 LSB | loop |
-| injection error | 0.0016 LSB | | | at most 0.125 LSB | 0.123 LSB | loop |
+| estimation error | 0.187 LSB rms | | | at most 0.5 LSB rms | 0.313 LSB | loop |
+| injection error | 0.0017 LSB | | | at most 0.125 LSB | 0.123 LSB | loop |
 | injection codes other than the estimate N earlier | 0 | | | 0 | met | loop |
-| supply plus reference current | 27.4 uA | | | at most 60 uA | 32.6 uA | loop |
-| injection step error, codes -4 to +4 | 0.0006 LSB | 0.0031 LSB | 0.0051 LSB | at most 0.125 LSB | 0.120 LSB | injection_steps |
+| supply plus reference current | 34.0 uA | | | at most 60 uA | 26.0 uA | loop |
+| injection step error, codes -4 to +4 | 0.0009 LSB | 0.0029 LSB | 0.0054 LSB | at most 0.125 LSB | 0.120 LSB | injection_steps |
 | bootstrap start-up | 0 samples | 0 samples | 0 samples | at most 2 | 2 | startup |
 | largest sampler terminal voltage | 1.349 V | 1.251 V | 1.461 V | at most 1.65 V | 0.189 V | sampler_stress |
 | sampler track time constant | 1.71 ns | 2.39 ns | 1.45 ns | at most 3 ns | 0.61 ns | sampler_stress |
-| comparator decision time, 1 mV past trip | 2.72 ns | 3.97 ns | 2.05 ns | at most 5 ns | 1.03 ns | comparator_delay |
-| decision time, worst of 40 mismatch samples | | 4.13 ns | | at most 5 ns | 0.87 ns | comparator_delay |
-| decision held after the capture edge | 10.03 ns | 10.67 ns | 9.66 ns | at least 0.5 ns | 9.16 ns | comparator_delay |
-| comparator noise, input-referred | 0.874 mV | 0.767 mV | 0.965 mV | 1.0 to 3.0 mV | **missed by 0.233 mV** | comparator_noise |
-| comparator offset, sigma of 40 samples | 8.96 mV | 6.98 mV | 15.70 mV | at most 10 mV | 1.04 mV at tt, **missed at fast** | comparator_offset |
-| offset shift, highest less start, sigma of 40 | 0.656 mV | 0.712 mV | 0.552 mV | at most 0.5 mV | **missed** | comparator_offset |
-| offset shift, final less start, sigma of 40 | 0.477 mV | 0.567 mV | 0.364 mV | at most 0.5 mV | **missed at slow** | comparator_offset |
-| DAC error 7 ns after a driver edge | 0.0060 LSB | 0.0054 LSB | 0.0076 LSB | at most 0.5 LSB | 0.492 LSB | dac_settling |
-| band-pass SNDR, -1 dBFS, N = 6, worst of ten seeds | 69.11 dB | 69.53 dB | 69.15 dB | at least 62 dB | 7.11 dB | model bench (model) |
-| injection gain on the same seed and table | 2.60 dB | 2.72 dB | 2.55 dB | at least 3 dB | **missed** | model bench (model) |
-| SFDR in the band, worst of ten seeds | 73.7 dB | 74.4 dB | 74.8 dB | stretch, at least 78 dB | **missed (stretch)** | model bench (model) |
+| comparator decision time, 1 mV past trip | 3.11 ns | 4.11 ns | 2.73 ns | at most 5 ns | 0.89 ns | comparator_delay |
+| decision time, worst of 40 mismatch samples | | 4.31 ns | | at most 5 ns | 0.69 ns | comparator_delay |
+| decision held after the capture edge | 10.21 ns | 10.67 ns | 10.00 ns | at least 0.5 ns | 9.50 ns | comparator_delay |
+| comparator noise, input-referred | 0.879 mV | 0.814 mV | 0.901 mV | 1.0 to 3.0 mV | **missed by 0.186 mV** | comparator_noise |
+| comparator offset, sigma of 40 samples | 6.33 mV | 6.51 mV | 6.24 mV | at most 10 mV | 3.49 mV | comparator_offset |
+| offset shift, highest less start, sigma of 40 | 0.309 mV | 0.410 mV | 0.447 mV | at most 0.5 mV | 0.053 mV | comparator_offset |
+| offset shift, final less start, sigma of 40 | 0.196 mV | 0.322 mV | 0.242 mV | at most 0.5 mV | 0.178 mV | comparator_offset |
+| DAC error 7 ns after a driver edge | 0.0061 LSB | 0.0048 LSB | 0.0072 LSB | at most 0.5 LSB | 0.493 LSB | dac_settling |
+| band-pass SNDR, -1 dBFS, N = 6, worst of ten seeds | 69.84 dB | 69.57 dB | 69.99 dB | at least 62 dB | 7.57 dB | model bench (model) |
+| injection gain on the same seed and table | 3.03 dB | 2.86 dB | 2.82 dB | at least 3 dB | 0.03 dB at tt, **missed at slow and fast** | model bench (model) |
+| SFDR in the band, worst of ten seeds | 76.1 dB | 75.6 dB | 75.9 dB | stretch, at least 78 dB | **missed (stretch)** | model bench (model) |
 | sequencer against the model, N = 1, 6, 0 and 12 | 0 failures of 1968 checks | | | 0 | met | sequencer_bench (RTL in Icarus) |
 | unknown outputs after reset | 0 | | | 0 | met | sequencer_reset (RTL in Icarus) |
 | results or injections before the first full conversion (own row) | 0 | | | 0 | met | sequencer_reset |
@@ -89,19 +89,20 @@ The noise is the .noise output spectrum of the first stage at its mid-integratio
 firing common mode, referred to the input by the low-frequency gain and averaged through a boxcar of
 the integration time measured in a transient at the same corner. ngspice has no periodic noise
 analysis and its devices are silent in transient, so the loop bench's noise source is sized from
-this figure. The missed noise, offset and shift rows stand in signoff/pending with their attempts.
+this figure. The missed noise row stands in signoff/pending with its attempts.
 
 The injection steps follow the capacitor corner, because the kit's corners scale the area term of
 cap_cmim only and the quarter units carry a larger perimeter share than Cu. The residue that the dc
-bench reads on the top plates differs from an ideal DAC's by up to 0.095 LSB at slow, always with
+bench reads on the top plates differs from an ideal DAC's by up to 0.086 LSB at slow, always with
 the sign opposite to the input's. Its cause is not known yet.
 
 The model bench runs its own weight run, comparator_noise deck, array capacitance and offset
 bisection over ten mismatch seeds at each corner, draws each seed's DAC unit mismatch from the kit's
 cap_cmim coefficient, and runs 8192 conversions of a -1 dBFS tone near fs/6 with the corner's
 table, with the chip's typical table, and without injection. The rows take the worst seed and the
-worse table. Seed 3 is the worst at every corner, and at these sigmas the corner's table equals
-the typical one. The injection gain misses because the comparator's noise, under its floor,
+worse table. Seed 3 is the worst at tt and fast and seed 4 at slow. At tt and fast the corner's
+table equals the typical one, and at slow the typical table gives 69.70 dB against the corner
+table's 69.57 dB. The injection gain misses at slow and fast because the comparator's noise, under its floor,
 leaves the estimate coarse, and because the worst seed's DAC mismatch is not shaped (design notes,
 Model). The sequencer's slack is taken from the routed layout of `flow/sequencer_flow.py`, timed at
 the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with cmp_outp and cmp_outn
@@ -110,31 +111,31 @@ constrained from the cmp_clk output by the extracted comparator's delays (flow/c
 ## Model figures
 
 These figures are from the real-number model at tt, recorded by `make model-figures` at commit
-44791cc in doc/model_figures.md, with its parameters from one model bench run at tt (comparator
+315055a in doc/model_figures.md, with its parameters from one model bench run at tt (comparator
 extracted, the other blocks schematic). Unless a row says otherwise they use seed 3, the model
 bench's worst seed, and 65536 conversions.
 
 | Figure | seed 3 | seed 1 |
 | --- | --- | --- |
-| SNDR, N = 6, 79 kHz band at fs/6, -1 dBFS | 69.30 dB | 71.30 dB |
-| SNDR, plain SAR (N = 0), same band | 66.79 dB | 67.66 dB |
-| SNDR, plain SAR (N = 0), whole Nyquist band | 56.62 dB | 56.74 dB |
-| SNDR, low-pass mode (N = 1), DC to 79 kHz, 19.9 kHz tone | 71.37 dB | 73.07 dB |
-| SFDR, N = 6, in the band | 74.86 dB | 93.99 dB |
+| SNDR, N = 6, 79 kHz band at fs/6, -1 dBFS | 69.49 dB | 71.46 dB |
+| SNDR, plain SAR (N = 0), same band | 66.69 dB | 67.72 dB |
+| SNDR, plain SAR (N = 0), whole Nyquist band | 56.58 dB | 56.74 dB |
+| SNDR, low-pass mode (N = 1), DC to 79 kHz, 19.9 kHz tone | 71.61 dB | 73.11 dB |
+| SFDR, N = 6, in the band | 75.51 dB | 95.49 dB |
 
 | Figure | Value |
 | --- | --- |
-| peak SNDR against level, N = 6 | 69.13 dB at -1 dBFS (8192-point sweep, seed 3) |
-| dynamic range, SNDR at -60 dBFS plus 60 dB | 73.1 dB with injection, 69.1 dB without |
-| injection gain from -60 to -10 dBFS | 2.94 to 4.03 dB |
-| INL and DNL, worst of ten seeds, noise off, N = 0 | 0.61 and 0.67 LSB (seed 8), no missing code |
-| INL and DNL of the DAC alone (trip point held) | 0.20 and 0.27 LSB |
-| power, supply plus reference, logic excluded | 32.9 uW (27.42 uA at 1.2 V, loop bench at tt) |
-| Schreier figure of merit, SNDR + 10 log10(BW / P), BW = 79 kHz | 162.9 dB |
+| peak SNDR against level, N = 6 | 69.50 dB at -1 dBFS (16384-point sweep, seed 3) |
+| dynamic range, SNDR at -60 dBFS plus 60 dB | 72.9 dB with injection, 68.7 dB without |
+| injection gain from -60 to -10 dBFS | 3.20 to 4.16 dB |
+| INL and DNL, worst of ten seeds, noise off, N = 0 | 0.230 and 0.297 LSB (seed 4), no missing code |
+| INL and DNL of the DAC alone (trip point held) | 0.181 and 0.273 LSB |
+| power, supply plus reference, logic excluded | 40.8 uW (34.02 uA at 1.2 V, loop bench at tt) |
+| Schreier figure of merit, SNDR + 10 log10(BW / P), BW = 79 kHz | 162.7 dB |
 
-Linearity is set by the comparator's trip point moving along the common-mode trajectory, not by the
-DAC. Seed 8's trip point rises by 1.68 mV from the start to the highest common mode, and with it held
-at its start value the same seed's INL falls to 0.12 LSB.
+The DAC's unit mismatch and the comparator's trip point share the linearity. Seed 4's trip point
+falls by 0.84 mV from the start to the highest common mode, and with it held at its start value the
+same seed's INL falls from 0.230 to 0.168 LSB.
 
 ![Output spectrum at N = 6 with and without injection](plots/model_spectrum_n6.png)
 
@@ -144,33 +145,34 @@ at its start value the same seed's INL falls to 0.12 LSB.
 
 The count histogram is the model's 18 firings over seed 3's record against the counts that a
 Gaussian comparator predicts from the residues that the same run logged (chi-square per degree of
-freedom 1.22). These three plots are written by tools/model_figures.py from that run.
+freedom 0.74). These three plots are written by tools/model_figures.py from that run.
 
 ## Comparator layout
 
-The comparator core is 32.8 x 55.6 um (1913 um2 in the sign-off's area figure), drawn by
-layout/comparator.py from the kit's PCells. The resistor bank takes the lower half, with the bias
-resistor (four straight 25 um pieces in series) on the left. The two gate resistors hang right
-beside the tail and pair rows, their gate ends about 3.5 um from the nearer gate. Above come the
-tail row with the bleed device under the switch, the input pair as a cross-quad with dummies at both
-ends, the second stage with the clock buffer, and the set-reset latch with the output drivers. Each
-row of the cross-quad faces its own channel, and the gap between the two rows carries only the gate
-wiring. Every row is a mirror image about the vertical axis, apart from the tail row and xtop on the
-axis. The drains, latchp/latchn and state/stateb cross as twisted pairs. The kit's DRC deck finds no
-error, LVS matches, and tools/kit_rules.py finds no LU.b or wide-metal violation.
+The comparator core is 42.4 x 53.7 um (2275 um2 in the sign-off's area figure), drawn by
+layout/comparator.py from the kit's PCells. The bleed device stands upright under the tail switch,
+and the two gate resistors hang right beside the tail and pair rows, their gate ends about 3.5 um
+from the nearer gate. Above come the tail row with the bias capacitor at its left end, the input
+pair as a cross-quad with dummies at both ends, the second stage with the clock buffer and the bias
+load (in the pull-ups' well, at the left end of their row), and the set-reset latch with the output
+drivers. Each row of the cross-quad faces its own channel, and the gap between the two rows carries
+only the gate wiring. Every row is a mirror image about the vertical axis, apart from the tail row,
+xtop on the axis and the bias load. The drains, latchp/latchn and state/stateb cross as twisted
+pairs. The kit's DRC deck finds no error, LVS matches, and tools/kit_rules.py finds no LU.b or
+wide-metal violation.
 
 The extraction (`make layout-check`) gives the wiring below, summed over every capacitor on the net.
 
 | Net | Wiring | Mismatch between the two sides |
 | --- | --- | --- |
-| gatep, gaten | 1.71 and 1.76 fF | 53 aF, where the gate nets cross |
-| firstp, firstn | 1.68 fF | 3.9 aF (limit 20 aF) |
-| drainp, drainn | 2.17 and 2.13 fF | |
-| common | 3.9 fF | |
-| latchp, latchn | 10.7 fF | 9.9 aF (limit 20 aF) |
+| gatep, gaten | 1.66 and 1.71 fF | 50 aF, where the gate nets cross |
+| firstp, firstn | 1.79 and 1.78 fF | 5.3 aF (limit 20 aF) |
+| drainp, drainn | 2.44 and 2.39 fF | |
+| common | 4.4 fF | |
+| latchp, latchn | 10.5 fF | 10.4 aF (limit 20 aF) |
 
-signoff/comparator.toml judges the decision time on the extraction at its corners: 2.72, 3.97 and
-2.05 ns at tt, slow and fast (limit 5 ns), SIGNOFF PASS in the same CI run.
+signoff/comparator.toml judges the decision time on the extraction at its corners: 3.11, 4.11 and
+2.73 ns at tt, slow and fast (limit 5 ns), SIGNOFF PASS in the same CI run.
 
 ![Comparator layout](plots/comparator_layout.png)
 
@@ -187,9 +189,9 @@ the ten trials halve the differential each cycle, and the 18 firings then read t
 
 The loop bench at typical: each conversion's estimate against the residue read on the top plates
 just before the firings, measured from the bin centre. With the comparator's noise below its floor
-(0.874 mV at tt in the run above, about 0.38 LSB), the typical table's codes reach only -3 and +3
+(0.879 mV at tt in the run above, about 0.38 LSB), the typical table's codes reach only -3 and +3
 quarters (rtl/residue_table.svh), so no estimate can follow a residue beyond about 0.75 LSB. The six
-conversions of the run stay within 0.7 LSB and give 0.23 LSB rms of estimation error. This is why
+conversions of the run stay within 0.5 LSB and give 0.19 LSB rms of estimation error. This is why
 the specification puts a floor of 1.0 mV on the comparator's noise, and it is the comparator's main
 open item.
 

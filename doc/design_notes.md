@@ -67,7 +67,8 @@ seeds gave 8.3 mV at tt and 13.2 mV at fast. Hold devices of 0.45/0.39 um brough
 took the noise at slow to 0.99 mV. We kept the noise then, and the drawn circuit later reversed that
 choice (see below).
 
-**Offset shift over the trajectory (open).** The signed shifts miss their 0.5 mV budget. Three
+**Offset shift over the trajectory (met since the current revision).** The signed shifts missed
+their 0.5 mV budget until the second stage and bias were revised (see below). Three
 attempts are on record, all schematic:
 
 1. First cut, triode tail, 16 seeds at fast: sigma 0.55 mV (highest less start) and 0.51 mV (final
@@ -78,10 +79,13 @@ attempts are on record, all schematic:
    top plates (see above) and was dropped.
 3. The 0.49 um2 pair with gate resistors, 16 seeds: 0.76 and 0.51 mV at tt, 1.04 and 0.63 mV at fast,
    0.78 and 0.61 mV at slow; drawn and extracted, 1.43 and 0.94 mV at tt over 40 samples.
-4. The circuit as built (1 um2 pair, larger second stage), 40 samples, extracted: 0.66 and 0.48 mV at
+4. The previous revision (1 um2 pair, larger second stage), 40 samples, extracted: 0.66 and 0.48 mV at
    tt, 0.72 and 0.57 mV at slow, 0.53 and 0.36 mV at fast. Before the gate wiring was shortened the
    same netlist gave 0.56, 0.49 and 0.33 mV (highest less start), so the drawn gate nets, which
    differ by about 56 aF where they cross, may carry part of it.
+5. The current revision (strong-inversion latch PMOS, 1/0.5 um hold devices, PMOS bias load),
+   40 samples, extracted: 0.31 and 0.20 mV at tt, 0.41 and 0.32 mV at slow, 0.45 and 0.24 mV at
+   fast (CI run of 57d15f6), all within the budget.
 
 The cause is headroom at both ends of the trajectory. At slow the start common mode, 0.54 V, leaves
 the tail's current source about 50 mV, so the pair's current there is lower than at the top. At fast
@@ -128,7 +132,7 @@ of noise and 4.96 ns of decision at slow. The older 0.49 um2 pair on the shorten
 Hold devices of 0.7/0.5 um and latch PMOS of 4/0.5 um held the offset at fast to 8.0 mV, but the
 decision at slow took 5.7 ns. A wider xtop (1.6 um) speeds the decision and lets the latch take over
 before the first stage has gained, and at fast the offset reached 30 mV (16 seeds). The noise and
-the offset at fast stay in the pending list. A noise source that is not bounded by kT/C of the gate,
+the offset at fast stayed in the pending list then. A noise source that is not bounded by kT/C of the gate,
 such as a large-area, weakly inverted current source on each integrating node, is the next
 candidate; its noise grows with its transconductance and its offset falls with its area, so the
 two can be set apart. A hand estimate shows its cost. Its shot noise matches the pair's own only
@@ -136,7 +140,9 @@ when it carries about the pair's current, and the 0.83 mV that the 1.2 mV aim st
 needs roughly three times that, about 8 uA on each node. The discharge then runs faster, which
 lowers the first-stage gain and raises the second stage's offset at the input, and at 2 % current
 mismatch (20 um2 in weak inversion) the sources alone would add about 4 mV of offset. Devices of
-about 200 um2 each would bring that near 1 mV, which is several times the present core.
+about 200 um2 each would bring that near 1 mV, which is several times the present core. Such a
+source also shortens the integration as it adds noise, so it trades against the second stage's
+offset much as a lower gain does (Noise against offset, the bound, below), and we did not build it.
 
 **Second stage and bias, current revision.** Sensitivity runs found the second stage holding the
 offset at fast. We shifted one device's threshold by 10 mV with a source in series with its gate
@@ -181,6 +187,12 @@ comparator gave:
 
 The layout grew to 42 by 54 um, because the bias load sits in the pull-ups' well with an equal gap
 at the other end of the row to keep it centred.
+
+The revision costs supply current. A transient of the extracted comparator at tt with 2 mV of input
+(a scratch deck, not committed) took 374 fC from the supply over one evaluation half-cycle against
+252 fC before, mostly the second stage's current through the wide xtop and the latch PMOS while the
+hold devices still conduct. At 28 evaluations a conversion that is 6.8 uA, and the loop bench's
+supply current rose from 27.4 to 34.0 uA (CI runs of b8a031d and 57d15f6), against the 60 uA limit.
 
 **Noise against offset, the bound.** The noise row stays missed, and the runs above show why it
 cannot be traded back from the offset margin. The pair's own noise goes as 4kT gamma / (A C), where
@@ -478,8 +490,9 @@ found pSD.b and EXTB.c at the tail row's taps. The script now places them from t
 **Noise below its floor after extraction (open).** With the wiring above and the 0.49 um2 pair, the
 comparator_noise bench gave 1.05, 0.91 and 1.18 mV at tt, slow and fast on the extracted netlist (one
 `signoff sim` run at each corner), against 1.20, 1.05 and 1.33 mV on the schematic without wire
-loads. That pair gave 12.8 mV of offset at tt, so the comparator now has the 1 um2 pair, with 0.87,
-0.77 and 0.96 mV (Comparator, above). A longer gate resistor does not help: with its RC already past
+loads. That pair gave 12.8 mV of offset at tt, so the comparator then took the 1 um2 pair, with 0.87,
+0.77 and 0.96 mV. The current revision has a 1/0.5 um pair behind a revised second stage (Comparator,
+above). A longer gate resistor does not help: with its RC already past
 the integration time, doubling it moved the noise by under 2 % (schematic with the extracted wiring
 added as capacitors).
 
@@ -555,19 +568,22 @@ table, with the typical table of the chip, and with injection off. SNDR and SFDR
 79 kHz band around fs/6 from an unwindowed FFT of the codes. The bench prints the worst seed and the
 worse table, and the gain on that same seed and table.
 
-**Unit mismatch sets the worst seed.** At tt the worst of ten seeds gives 69.1 dB with injection and
-66.5 dB without, and seed 3 is the worst at every corner. Its comparator shift is small (0.07 mV, highest less start),
-but its drawn array limits the SFDR to 73.7 dB. A tone near fs/6 makes the DAC's error pattern
+**Unit mismatch sets the worst seed.** At tt the worst of ten seeds gives 69.8 dB with injection and
+66.8 dB without (CI run of 57d15f6). Seed 3 is the worst at tt and fast and seed 4 at slow, and the
+worst seed's drawn array limits the SFDR to 76.1 dB at tt (73.7 dB on the previous comparator, whose
+trip points moved more along the trajectory). A tone near fs/6 makes the DAC's error pattern
 repeat every six samples, so its odd harmonics alias back into the band around fs/6 instead of
 spreading over the Nyquist band, and the unshaped DAC error weighs on the band-pass SNDR more than
 it would on a low-pass one.
 
-**Injection gain under 3 dB (open).** The model bench gives 2.60, 2.72 and 2.55 dB at tt, slow and
-fast on the worst seed (CI run of b8a031d, extracted comparator, the other blocks schematic). The injection removes only the part of the residue that the estimate knows.
-With 0.87 mV of firing noise, 0.38 LSB, the counts saturate at 0 or 18 for residues more than about
-0.8 LSB from the threshold, and the estimate's in-loop error is 0.25 LSB rms against 0.29 LSB for the
-residue itself. The same seed with a larger sigma (and its own table) gives 3.36 dB at 1.2 mV and
-4.28 dB at 1.5 mV, while the band-pass SNDR stays above 66 dB. The DAC's unit mismatch takes a
+**Injection gain under 3 dB at slow and fast (open).** The model bench gives 3.03, 2.86 and 2.82 dB
+at tt, slow and fast on the worst seed (CI run of 57d15f6, extracted comparator, the other blocks
+schematic), against 2.60, 2.72 and 2.55 dB on the previous comparator, whose offset shifts were
+larger. The injection removes only the part of the residue that the estimate knows.
+With 0.88 mV of firing noise, 0.38 LSB, the counts saturate at 0 or 18 for residues more than about
+0.8 LSB from the threshold, and the estimate's in-loop error is 0.25 LSB rms at tt. On the previous
+comparator the same seed with a larger sigma (and its own table) gave 3.36 dB at 1.2 mV and 4.28 dB
+at 1.5 mV, while the band-pass SNDR stayed above 66 dB. The DAC's unit mismatch takes a
 further part, because it is not shaped: at fast, the ten seeds redrawn with half the kit's cmim
 sigma give 3.27 dB on the worst seed, and with none 3.35 dB (the block runs of one model bench run
 at fast, the model rerun by hand). The gain row therefore waits on the comparator noise, which stays
@@ -580,7 +596,7 @@ neighbour's entry. The model bench builds both tables at the corner's sigma, run
 each, and keeps the one with the smaller rms error of the estimate against the residue that the
 firings see, every conversion included (residues beyond one LSB too). At the sigmas of this
 comparator the two bounds round to the same entries (3 quarters for 18 ones at every corner), so
-both give 0.258 LSB at tt in the CI run of b8a031d, and the bench keeps half a count, which is also the committed table's
+both give 0.248 LSB at tt in the CI run of 57d15f6, and the bench keeps half a count, which is also the committed table's
 bound. The bounds part at larger sigma: at 2.0 mV the mean residue is 3.4 quarters and the
 neighbour's 5.4, and at 0.455 mV the mean residue gives 3 against 2.
 
@@ -700,18 +716,21 @@ absolute before it compiles the model.
 the start to the highest common mode, so the early and late trials compare against different
 thresholds, which acts as a bit-weight error. With the same seed's trip point held at its start
 value, the INL falls to 0.12 LSB, and the DAC's unit mismatch alone gives at most 0.20 LSB of INL
-and 0.27 LSB of DNL over the ten seeds. This is the open offset-shift row, seen in linearity, and it
-has no fix of its own yet.
+and 0.27 LSB of DNL over the ten seeds (`make model-figures` at 44791cc, previous comparator). Once
+the revised second stage met the shift rows, `make model-figures` at 315055a gave 0.230 LSB of INL
+and 0.297 LSB of DNL at worst (seed 4, whose trip point falls by 0.84 mV), 0.168 LSB of INL for the
+same seed with its trip point held, and at most 0.181 LSB from the DAC alone.
 
 **Injection gain that falls with level.** On the model bench's worst seed (seed 3) the injection
-gains 2.9 to 4.0 dB from -60 to -10 dBFS, but only 2.5 dB at -1 dBFS, the level of the
-specification's row, while seed 1 gains 3.6 dB there. Seed 3 has the lowest SFDR of the ten (74.9
+gained 2.9 to 4.0 dB from -60 to -10 dBFS, but only 2.5 dB at -1 dBFS (`make model-figures` at
+44791cc, previous comparator; 3.20 to 4.16 dB and 2.66 dB at 315055a), the level of the
+specification's row, while seed 1 gained 3.6 dB there. Seed 3 had the lowest SFDR of the ten (74.9
 dB on the 65536-sample record, against 94.0 dB for seed 1) and the largest DNL of the DAC alone. The
 fifth and seventh harmonics of a tone at fs/6 fold back beside it (333.28 and 333.41 kHz, at -75.9
 and -81.9 dBFS), and they are the same with and without injection, because the shaping acts on the
 residue only. As the harmonics grow with level they take a larger share of the in-band error, so
-the gain falls. At tt the injection_gain row therefore misses mostly on this seed's DAC mismatch
-rather than on the estimator, whose gain averages 3.6 dB from -60 to -10 dBFS.
+the gain falls. On that comparator the row at tt therefore missed mostly on this seed's DAC mismatch
+rather than on the estimator, whose gain averaged 3.6 dB from -60 to -10 dBFS.
 
 ## CI time
 
@@ -724,5 +743,8 @@ largest time step where the figures allow it: the trip-point firings to 100 ps, 
 decision time by 6 ps, the trip points by under 0.01 mV (the bisection's resolution) and the settling
 error by under 0.001 LSB. The CI run of b8a031d, with these steps, took 31 minutes as well
 (signoff/adc.toml 1713 s: 1508 s for the benches, 204 s for the faults). The loop bench, 1507 s of
-wall time, still sets the length, because the other benches keep every core busy.
+wall time, still sets the length, because the other benches keep every core busy. The CI run of
+57d15f6, after the comparator's revision, took 30 minutes from its launch to its end (signoff/adc.toml
+1670 s, 242 s of it for the faults), with the loop bench at 1426 s of wall time for 895 s of ngspice
+CPU.
 
