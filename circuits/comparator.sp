@@ -29,7 +29,7 @@ xresn firstn clke vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 
 * second stage
 xtop top clkb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; wide, so the latch PMOS set the second stage's current and the takeover level stays high at fast
-xlatchpp latchp latchn top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; takes over before the pair leaves saturation at the highest common mode; a longer or narrower device lowers the takeover level and the offset shift grows
+xlatchpp latchp latchn top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; with the wide xtop it keeps the takeover level near 0.74 V at fast, and a longer or narrower device lowers that level and the offset shift grows
 xlatchpn latchn latchp top vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matched to xlatchpp
 xlatchnp latchp latchn vss vss sg13_lv_nmos w=0.8u l=0.18u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; regenerates the latch nodes, a little longer than minimum for its mismatch
 xlatchnn latchn latchp vss vss sg13_lv_nmos w=0.8u l=0.18u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; matched to xlatchnp

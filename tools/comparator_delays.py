@@ -14,7 +14,8 @@ CORNERS = ("slow", "fast")
 
 # In a signoff sim run of comparator_delay at commit 386ccce the slowest of 40 mismatch samples at
 # slow decided in 4.31 ns against 4.11 ns nominal, 5 % more, so the nominal decision time is raised
-# by 10 %. The fastest response is lowered by 20 %, since it is measured at 100 mV and a full-scale trial decides faster.
+# by 10 %. The fastest response is lowered by 20 %, since it is measured at 100 mV and a full-scale
+# trial decides faster.
 MAX_MARGIN = 0.10
 MIN_MARGIN = 0.20
 
