@@ -9,7 +9,7 @@ xclkep clke clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 
 * bias
 * A long PMOS into a diode sets the reference, mirrored four times into the tail.
-xbiasload biasn vss vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; in triode, 1.5 uA at slow and 2.3 uA at fast, half the spread of a resistor from vdd, so the slow corner keeps its speed and the fast one its offset shift
+xbiasload biasn vss vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; in triode, 1.5 uA at slow and 2.3 uA at fast, half the spread of a resistor from vdd, so slow keeps its speed and fast runs on less current, which lowers its offset shift
 xbiasdiode biasn biasn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reference of the tail mirror, same length
 xbiascap vss biasn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; about 50 fF, holds biasn against the tail drain's step, which otherwise moves the tail current with the common mode
 
