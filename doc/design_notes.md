@@ -487,6 +487,13 @@ dummy now has no Via1, its gate being joined to both strips on Metal1.
 found pSD.b and EXTB.c at the tail row's taps. The script now places them from the PCell's outline,
 0.32 um clear of the widest row.
 
+**The bias capacitor moved common's riser.** Adding xbiascap at one end of the tail row shifted the
+centred row by half its width, so the switch, and common's Metal4 line rising from the bleed device
+under it, came to 0.1 um from a drain line of the pair (the script's own spacing check stopped at
+Via3 and Metal4, at x = 1.61 um, then at -1.64 um with the capacitor at the other end). The
+capacitor now stands at the left end with a gap of its width at the right end, so the switch keeps
+its place. The bias load in the pull-ups' row has the same counterweight.
+
 **Noise below its floor after extraction (open).** With the wiring above and the 0.49 um2 pair, the
 comparator_noise bench gave 1.05, 0.91 and 1.18 mV at tt, slow and fast on the extracted netlist (one
 `signoff sim` run at each corner), against 1.20, 1.05 and 1.33 mV on the schematic without wire
