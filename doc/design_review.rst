@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before any circuit existed, by reviewers who saw only the
 specification and the architecture and worked concrete failing cases through it. A second reading
 of both added cases 1 to 5 below. After the first whole converter landed, a review of its netlists,
-benches and logs found C1 to C12, and a review of the revised architecture found R1 to R5. This table keeps each serious finding, what was changed,
+benches and logs found C1 to C12, a review of the revised architecture found R1 to R5, and later offset runs found C13. This table keeps each serious finding, what was changed,
 and the test or run that now covers it. A finding marked *not covered yet* has no test in this
 tree, and the reason is given.
 
@@ -276,6 +276,12 @@ Review of the first cut
        the extraction (limit 20 aF). signoff/comparator.toml: DRC, LVS and the extracted decision
        time at its corners, SIGNOFF PASS. The benches of signoff/adc.toml simulate the extracted
        comparator. The layout's planted fault (a substrate tap left out) is caught by kit_rules.
+   * - C13
+     - minor
+     - The documented offset sigma is one draw of 40 seeds. Mismatch is drawn in instance order,
+       and other draws come close to the 10 mV limit.
+     - Documents say one draw, with no margin.
+     - *Not covered yet*: no bench varies the draw.
 
 Review of the revised architecture
 ----------------------------------

@@ -57,8 +57,8 @@ figures.
 | decision time, 40 mismatch samples | at most 5 ns | 4.31 ns | slow | comparator_delay |
 | decision held after the capture edge (own row) | at least 0.5 ns | 10.00 ns (fast) | tt, slow, fast | comparator_delay |
 | comparator noise | 1.0 to 3.0 mV rms | **0.81 mV (slow), 0.88 (tt), 0.90 (fast), missed** | tt, slow, fast | comparator_noise |
-| comparator offset | sigma at most 10 mV | 6.33 mV | tt, 40 samples | comparator_offset |
-| comparator offset at slow and fast (own row) | sigma at most 10 mV | 6.51 mV (slow), 6.24 mV (fast) | 40 samples each | comparator_offset |
+| comparator offset | sigma at most 10 mV | 6.33 mV, one draw of 40 seeds | tt | comparator_offset |
+| comparator offset at slow and fast (own row) | sigma at most 10 mV | 6.51 mV (slow), 6.24 mV (fast), one draw of 40 seeds | slow, fast | comparator_offset |
 | offset shift, highest less start (own row) | sigma at most 0.5 mV | 0.31 (tt), 0.41 (slow), 0.45 mV (fast) | 40 samples each | comparator_offset |
 | offset shift, final less start (own row) | sigma at most 0.5 mV | 0.20 (tt), 0.32 (slow), 0.24 mV (fast) | 40 samples each | comparator_offset |
 | settled DAC error, full scale and bit 9 | at most 0.5 LSB | 0.0048 LSB | slow | dac_settling |

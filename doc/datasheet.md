@@ -72,7 +72,7 @@ stock flow. A blank cell was not run.
 | decision time, worst of 40 mismatch samples | | 4.31 ns | | at most 5 ns | 0.69 ns | comparator_delay |
 | decision held after the capture edge | 10.21 ns | 10.67 ns | 10.00 ns | at least 0.5 ns | 9.50 ns | comparator_delay |
 | comparator noise, input-referred | 0.879 mV | 0.814 mV | 0.901 mV | 1.0 to 3.0 mV | **missed by 0.186 mV** | comparator_noise |
-| comparator offset, sigma of 40 samples | 6.33 mV | 6.51 mV | 6.24 mV | at most 10 mV | 3.49 mV | comparator_offset |
+| comparator offset, sigma of 40 samples | 6.33 mV | 6.51 mV | 6.24 mV | at most 10 mV | not established by one draw | comparator_offset |
 | offset shift, highest less start, sigma of 40 | 0.309 mV | 0.410 mV | 0.447 mV | at most 0.5 mV | 0.053 mV | comparator_offset |
 | offset shift, final less start, sigma of 40 | 0.196 mV | 0.322 mV | 0.242 mV | at most 0.5 mV | 0.178 mV | comparator_offset |
 | DAC error 7 ns after a driver edge | 0.0061 LSB | 0.0048 LSB | 0.0072 LSB | at most 0.5 LSB | 0.493 LSB | dac_settling |
@@ -90,6 +90,10 @@ firing common mode, referred to the input by the low-frequency gain and averaged
 the integration time measured in a transient at the same corner. ngspice has no periodic noise
 analysis and its devices are silent in transient, so the loop bench's noise source is sized from
 this figure. The missed noise row stands in signoff/pending with its attempts.
+
+The offset figures are one fixed draw of 40 seeds. The kit draws each device's mismatch in the order
+of the deck's instances, so the same seeds in another deck draw other values, and other draws of
+this comparator give a sigma close to the 10 mV limit.
 
 The injection steps follow the capacitor corner, because the kit's corners scale the area term of
 cap_cmim only and the quarter units carry a larger perimeter share than Cu. The residue that the dc
