@@ -92,8 +92,8 @@ analysis and its devices are silent in transient, so the loop bench's noise sour
 this figure. The missed noise row stands in signoff/pending with its attempts.
 
 The offset figures are one fixed draw of 40 seeds. The kit draws each device's mismatch in the order
-of the deck's instances, so the same seeds in another deck draw other values, and other draws of
-this comparator give a sigma close to the 10 mV limit.
+of the deck's instances, so the same seeds in another deck draw other values. Other draws of this
+comparator, extracted, in runs outside the project's benches, give a sigma close to the 10 mV limit.
 
 The injection steps follow the capacitor corner, because the kit's corners scale the area term of
 cap_cmim only and the quarter units carry a larger perimeter share than Cu. The residue that the dc
